@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CORNER ?= tt
+VIEW ?= schematic
+CONFIG := signoff/cahrex.toml
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+COSIM := build/cosim/cahrex_ctrl_cosim.so
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist cosim sim test clean
+.DELETE_ON_ERROR:
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+	@! grep -qi 'symbol not found\|error' $(@D)/$*.log || { cat $(@D)/$*.log; exit 1; }
+
+cosim: $(COSIM)
+
+$(COSIM): cosim/cahrex_ctrl_cosim.v $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) $(CURDIR)/cosim/cahrex_ctrl_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+
+clean:
+	rm -rf build
