@@ -1,0 +1,58 @@
+cahrex steady operation at one VBAT and load
+.param iload=200u
+.include $ROOT/spice/pumpslice.sp
+.include $ROOT/spice/cahrex.sp
+
+* cell through its source resistance
+vcell cell 0 {vdd}
+rcell cell vbat 10
+
+* clock, reset and reference through pad impedances
+vclock clock_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
+rclock clock_source clk 1k
+cclock clk 0 0.5p
+vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
+rreset reset_source rst_n 1k
+creset rst_n 0 0.5p
+vreference reference_source 0 0.6
+rreference reference_source vref 1k
+creference vref 0 10p
+
+xdut vbat vo 0 clk rst_n vref cahrex
+
+* load: 400 pF of MIM and a resistor for the row's current
+xload vo 0 cap_cmim w=516.4e-6 l=516.4e-6
+vsense vo load 0
+rload load 0 {1.2/iload}
+
+* VO starts precharged to VBAT
+.ic v(vo)={vdd}
+
+.control
+save v(vo) v(cell) i(vcell) i(vsense) v(xdut.dec) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+tran 50n 5u
+
+* settled window: 3 to 5 us, once the fast code steps of the start from VBAT have ended
+meas tran vo_mean avg v(vo) from=3u to=5u
+meas tran vo_max max v(vo) from=3u to=5u
+meas tran vo_min min v(vo) from=3u to=5u
+let load_power = v(vo) * i(vsense)
+let input_power = -v(cell) * i(vcell)
+meas tran pload avg load_power from=3u to=5u
+meas tran pin avg input_power from=3u to=5u
+let ripple_mv = 1000 * (vo_max - vo_min)
+let efficiency_pct = 100 * pload / pin
+print vo_mean ripple_mv efficiency_pct
+
+* per-slot samples 5 ns before each clock edge, where dec and the code are held
+linearize v(xdut.dec) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+let code = (v(xdut.c0) gt 0.6) + 2*(v(xdut.c1) gt 0.6) + 4*(v(xdut.c2) gt 0.6) + 8*(v(xdut.c3) gt 0.6) + 16*(v(xdut.c4) gt 0.6)
+let fired = v(xdut.dec) lt 0.6
+let settled_code = code[60,100]
+let settled_fired = fired[61,100]
+let code_span = vecmax(settled_code) - vecmin(settled_code)
+let firing_fraction = mean(settled_fired)
+let code_final = code[100]
+print code_span firing_fraction code_final
+.endc
+.end
