@@ -3,7 +3,7 @@ cahrex ripple at VBAT 0.72 and 0.86 V, 200 uA, across a 2 us VBAT ramp
 .include $ROOT/spice/cahrex.sp
 
 * VBAT is set here, whatever the corner's own
-vcell cell 0 pwl(0 0.72 3u 0.72 5u 0.86)
+vcell cell 0 pwl(0 0.72 4.5u 0.72 6.5u 0.86)
 rcell cell vbat 10
 
 vclock clock_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
@@ -25,22 +25,22 @@ rload vo 0 6k
 
 .control
 save v(vo) v(xdut.xs0.xcell.top) v(xdut.xs1.xcell.top) v(xdut.xs2.xcell.top) v(xdut.xs3.xcell.top)
-tran 50n 8u
+tran 50n 9.5u
 
-* windows: 0.72 V from 2 to 3 us, ramp from 3 to 5 us, 0.86 V from 6.5 to 8 us
-meas tran low_max max v(vo) from=2u to=3u
-meas tran low_min min v(vo) from=2u to=3u
-meas tran high_max max v(vo) from=6.5u to=8u
-meas tran high_min min v(vo) from=6.5u to=8u
+* windows: 0.72 V from 3.5 to 4.5 us after the start from VBAT, ramp from 4.5 to 6.5 us, 0.86 V from 8 to 9.5 us
+meas tran low_max max v(vo) from=3.5u to=4.5u
+meas tran low_min min v(vo) from=3.5u to=4.5u
+meas tran high_max max v(vo) from=8u to=9.5u
+meas tran high_min min v(vo) from=8u to=9.5u
 let ripple_low_mv = 1000 * (low_max - low_min)
 let ripple_high_mv = 1000 * (high_max - high_min)
 let ripple_change_mv = abs(ripple_high_mv - ripple_low_mv)
 
 * top plates over the whole run
-meas tran top0 max v(xdut.xs0.xcell.top) from=0 to=8u
-meas tran top1 max v(xdut.xs1.xcell.top) from=0 to=8u
-meas tran top2 max v(xdut.xs2.xcell.top) from=0 to=8u
-meas tran top3 max v(xdut.xs3.xcell.top) from=0 to=8u
+meas tran top0 max v(xdut.xs0.xcell.top) from=0 to=9.5u
+meas tran top1 max v(xdut.xs1.xcell.top) from=0 to=9.5u
+meas tran top2 max v(xdut.xs2.xcell.top) from=0 to=9.5u
+meas tran top3 max v(xdut.xs3.xcell.top) from=0 to=9.5u
 let vtop_peak = top0
 if top1 gt vtop_peak
   let vtop_peak = top1

@@ -20,3 +20,61 @@ Gate left floating before VO rises
   floated, and at ss VO reached only 0.21 V by 1.1 us. The pull-down side is now driven by an inverter
   supplied from VBAT, so the gate is held at 0 V from the moment VBAT rises. At ss, 0 C, VO is within
   10 mV of VBAT 475 ns after the step starts, and 3.7 mV below VBAT at 1.1 us (precharge bench, 6 kohm).
+
+Pump cell and drivers
+---------------------
+
+Wells behind the top plate
+  With a cross-coupled selector on WT, the top plate rose 0.52 V above WT at the start of stack, and the
+  top-plate charge switch saw 0.52 V of source-gate voltage. The well switches that tie WT and WO to the
+  top plate are now held on by GSB for the whole stack. The top plate stays within 0.20 V of WT and the
+  switch's source-gate voltage within 0.28 V (pumpcell bench, tt, ss and ff).
+
+Incomplete share at ss
+  The share gate was enabled from GCT, whose high level is WT, and WT droops to about 0.59 V at ss, too
+  low for a logic input. The shared level at code 31 reached only 0.889 of VBAT against 0.70 expected.
+  A 4 um replica of the charge switch, with its source on WT and its gate on GCT and a weak pull-down,
+  now senses that the charge switch is off at its own threshold and feeds the share gate's NOR.
+
+Share switch before the charge switch was off
+  With delay-only ordering the share switch turned on up to 0.45 ns before the charge switch was off at
+  ss. The replica sense and a 12 um pull-up on GCT give a positive gap at every corner (0.13 ns at ss).
+
+Comparator and divider
+----------------------
+
+Kick-back onto the reference
+  The input pair pulled a 10 kohm reference down by 170 mV, so every decision came out high. The
+  reference input now passes through 325 kohm onto 2 pF, the same source network as the divider tap, so
+  the kick-back is equal on both inputs.
+
+Strobe delay too long
+  The gate that holds FIRE back for 2 ns after the strobe gave about 10 ns, because the rhigh's own
+  capacitance and the inverter's gate had not been counted. The delay capacitor was removed and the
+  resistor shortened.
+
+Whole pump
+----------
+
+Timestep too small in whole-pump runs
+  With gear integration at reltol 1e-3, two of three mismatch samples at tt, VBAT 0.72 V and 200 uA
+  stopped with "timestep too small" (at 23 ns and at 2.7 us). Trapezoidal integration at reltol 1e-3
+  ran both to the end, but then five of 24 runs at ss stopped the same way, the nominal run at VBAT
+  0.72 V and 50 uA among them (at 2.6591 us). Every stop falls about 4 ns after a clock edge, where the
+  comparator resolves and the armed cell starts to stack, with the co-simulated controller a little
+  ahead of the analog time (ngspice reports "XSPICE time is behind vtime" at each clock edge, because
+  Verilator cannot step back). Retiming dec onto the falling clock edge, a single-threshold bridge on
+  dec, rshunt, tighter abstol and vntol, a larger gmin and trapezoidal damping left the stop at the
+  same time. Reltol 2e-4 and 1e-4 run through it, and the sign-off options use reltol 1e-4 with
+  trapezoidal integration, at about 145 CPU seconds per simulated microsecond at ss. The retiming of
+  dec was kept, because it leaves the controller's inputs changing only at clock edges.
+
+Steady window inside the start-up
+  The first steady bench ran 4 us and measured from 2.5 us. At tt, 0.72 V and 50 uA it reported a code
+  span of 9. An 8 us run of the same point showed that this was the end of the start-up, not a limit
+  cycle. The code stays at 31 for 13 slots while VO rises from VBAT, steps down in fast steps to 5 by
+  slot 39 as eight fires in eight slots continue, steps back up in fast steps to 16 by slot 58 once VO
+  has overshot and at most two of eight slots fire, and then moves by window steps to 18 at slot 85
+  (4.25 us). From there it holds at 18 with 10 fires in every 16 slots, inside the hold band, up to the
+  end of the run at 8 us. The steady bench now runs 5 us and measures from 3 us, after the fast steps.
+  Its code span still includes the last window steps of the start-up.

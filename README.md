@@ -1,0 +1,110 @@
+# Cahrex
+
+Cahrex is a fully integrated, regulated step-up charge pump for IHP SG13G2. It makes a 1.2 V rail for
+up to 200 uA, with at most 40 mV of ripple, from a 0.72 to 0.86 V urine-activated cell fed through
+10 ohm, for a disposable nitrite-screening sensor chip. The gain of each pump cell is set by charge
+redistribution: before a cell is stacked, its charged 100 pF flying capacitor CFLY shares charge with an
+emptied binary-weighted array CREC, so the stacked level is VBAT (1 + CFLY/(CFLY + CREC)). Four
+interleaved cells run from a 20 MHz slot clock on one 5-bit code, and a clocked comparator fires or
+skips the armed cell in every slot.
+
+## Block diagram
+
+```
+        10 ohm                                                    VO
+ VBAT --/\/\--+-----------------------------+-------------------+----+---> load
+              |                             |                   |    |     (400 pF + R)
+        +-----+------+   +--------------+   |   +-----------+   |  decap
+        | precharge  |   | pumpslice x4 |---+   | divider   |---+  800 pF
+        | VBAT -> VO |   | pumpdrv      |       | rhigh and |
+        +-----+------+   | pumpcell     |       | MIM       |
+              |          |  CFLY, array |       +-----+-----+
+              |          +--+------+----+             | VO/2
+              |   arm, shr, |      ^ fire       +-----+------+   VREF 0.6 V
+              |   rst, code |      +------------| comparator |<-- (bench)
+              |          +--+------+----+ strobe| preamp +   |
+              +--pre_n---| controller   |------>| StrongARM  |
+                         | SystemVerilog|<------+------------+
+ CLK 20 MHz ------------>| from VO      |   dec
+ RST_N ----------------->+--------------+
+```
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up a fresh machine and run the work. The main job runs the whole pump on transistors
+at one corner (start-up, steady operation and the load step):
+
+    make sim CORNER=tt
+
+The tests are what CI runs (`.ci/run` installs the packages first):
+
+    make test
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VBAT | supply | cell, 0.72 to 0.86 V |
+| VO | output | regulated 1.2 V rail |
+| GND | ground | |
+| CLK | input | 20 MHz clock |
+| RST_N | input | power-on reset, held low until VO has settled at VBAT (at least 1 us after VBAT reaches 0.72 V) |
+| VREF | input | 0.6 V reference |
+
+## Operation
+
+Time is divided into slots of one 50 ns clock period. A cell moves through charge, share, stack and
+reset. In charge, CFLY sits between VBAT and ground. In share, its top plate is connected to the array
+bus, on which only the code's bits are selected, and both settle at g VBAT with
+g = CFLY/(CFLY + CREC). In stack, the bottom plate goes to VBAT and the top plate to VO. In reset, every
+bit of the array is emptied to ground while CFLY charges again, so the code may change at any slot edge
+and no cell keeps a code of its own.
+
+The comparator is strobed with the clock. Its latched low decision (VO/2 below VREF) stacks the armed
+cell within the same slot, and the controller then arms the next cell in the ring, which has shared in
+that slot. The code search counts fires in windows of 16 slots. It holds while the count is 9 to 11,
+steps the code by one once a window outside that band, and steps every slot when the last 8 slots hold
+8 fires (more gain) or at most 2 (less gain). After RST_N the code is 31, the lowest gain, and the
+precharge switch holds VO at VBAT.
+
+| Block | Contents |
+|---|---|
+| pumpcell | CFLY 100 pF, array of 31 units of 1.38 pF (bits of 1, 2, 4, 8 and 16 units), six main switches, five selects, bus reset, well selectors for the two top-plate PMOS switches |
+| pumpdrv | input inverters, state decode, break-before-make gating, tapered drivers from VO and from the two wells |
+| comparator | dynamic preamplifier, StrongARM latch, SR latch, FIRE gate held back 2 ns after the strobe |
+| divider | two 700 kohm rhigh resistors with MIM speed-up capacitors |
+| precharge | 240 um PMOS from VBAT to VO, well and gate off-level on VO, pull-down drive from VBAT |
+| decap | 800 pF of MIM on VO |
+| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 16-slot fire count, 8-slot history, code register |
+
+## Simulation set-up
+
+Every analog block is simulated as transistors with estimated wire loads and a bottom-plate load of 1%
+of each MIM capacitor. The controller's RTL runs in ngspice through d_cosim with Verilator, behind XSPICE
+bridges with 100 ps edges. The bridges drive 0 and 1.2 V into the blocks' input inverters, also while
+VO is lower during start-up. The controller's supply current is not simulated from its gates: a
+72 kohm resistor from VO to ground draws its 20 uW budget at 1.2 V in its place, until the flow reports
+the controller's power. The load is 400 pF of MIM and a resistor of 1.2 V over the load current. The
+benches feed VBAT through 10 ohm and CLK, RST_N and VREF through 1 kohm. The steady bench starts with VO
+precharged to VBAT and the code from reset, and measures from 3 to 5 us.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf blocks: pumpcell, pumpdrv, comparator, divider, precharge, decap |
+| spice/ | levels above the leaves: pumpslice, cahrex |
+| rtl/ | controller (cahrex_ctrl) |
+| cosim/ | one-vector wrapper of the controller for d_cosim |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, the copy of the locked limits, and the open items (pending) |
+| doc/ | design review and design notes |
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice with
+d_cosim, Verilator, xschem and the IHP SG13G2 PDK under PDK_ROOT. `make test` runs `signoff run` on every
+configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+item that failed is listed in signoff/pending, which CI prints.
