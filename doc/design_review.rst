@@ -65,7 +65,8 @@ row is listed in signoff/pending with its measured figure.
    * - R7
      - The 0.66 V stretch row is out of reach with 100 pF of flying capacitance.
      - minor
-     - None. The row is printed as unmet with its figure.
+     - None. The steady run at 0.66 V, 200 uA and tt fires in every slot and holds a mean VO of
+       1.166 V on the schematic, so the row is met there so far. It stays a printed stretch row.
      - lowvbat_stretch_low, lowvbat_stretch_high (printed).
    * - S1
      - RST_N released as soon as VBAT is up, while VO still lags behind VBAT, lets the controller's
