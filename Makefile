@@ -33,13 +33,13 @@ $(COSIM): cosim/cahrex_ctrl_cosim.v $(RTL)
 	cd $(@D) && ngspice vlnggen -- -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) $(CURDIR)/cosim/cahrex_ctrl_cosim.v > vlnggen.log 2>&1
 	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
-# whole pump at one corner, while designing
+# whole pump at one corner, without the mismatch samples
 sim: netlist cosim
 ifneq ($(VIEW),schematic)
 	@echo "VIEW=$(VIEW): only the schematic view exists, the drawn pump cell is pending"; exit 1
 endif
 	for bench in startup steady loadstep; do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # what CI runs: every configuration, whole, then the open items

@@ -29,7 +29,42 @@ skips the armed cell in every slot.
  RST_N ----------------->+--------------+
 ```
 
-RESULTS_TABLE
+## Results
+
+The figures are from the CI run of commit 7cd0d5f (`.ci/run` on a clean clone, 2026-12-23), and every
+one is from the schematic with estimated wire and bottom-plate loads. Each row gives the worst figure
+over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| startup_settle | at most 10 us | 3.16 us | ss | met |
+| startup_peak | at most 1.30 V | 1.212 V | ff | met |
+| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.199 to 1.208 V | ss, ff | met |
+| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.187 to 1.217 V | tt | met |
+| ripple_vbat_low | at most 40 mV | 22.7 mV | ff | met, extracted cells pending |
+| ripple_vbat_high | at most 40 mV | 26.5 mV | tt | met, extracted cells pending |
+| ripple_change | at most 15 mV | 11.0 mV | ss | met, extracted cells pending |
+| efficiency | at least 50% | 64.4% | ff | met |
+| efficiency_stretch | at least 65% | 66.1% | tt | met (stretch) |
+| loadstep_droop | at least 1.00 V | 1.163 V | ss | met |
+| loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | every corner | met |
+| noload_power | at most 100 uW | 90.8 uW | tt | met |
+| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.166 V | tt | met (stretch) |
+| function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.201 V | tt | met |
+| function_low, function_high | 1.15 to 1.25 V | 1.199 to 1.208 V | ss, ff | met |
+| loop_stability | at most 4 codes | 5 codes | ss, 0.72 V, 50 uA | missed, pending |
+| firing_fraction_slow | at most 0.83 | 0.675 | ss | met |
+| top_plate_peak | at most 1.65 V | 1.367 V | ff | met |
+| stack_delay | at most 22 ns | 14.6 ns | ss | met |
+| divider_lag | at most 3 ns | 0.003 ns | ss | met |
+| logic_path_slot | at least 0 ns | 22.6 ns | ss | met |
+
+The rows on the model, the controller's bench, reset test and flow are not built yet and stand in
+signoff/pending. The whole run took 53 minutes of wall time on 8 cores and 400 CPU minutes. The
+whole-pump benches simulate about 218 us of transient in it, at about 105 CPU seconds per simulated
+microsecond (an estimate that takes the block benches as 15 of the 400 CPU minutes). Working runs of the
+steady bench took 134 CPU seconds per microsecond at tt (18 runs of 5 us, sharing the cores with other
+runs) and 145 at ss (one run of 2.75 us).
 
 ## Use
 
