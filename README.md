@@ -117,7 +117,9 @@ precharge switch holds VO at VBAT.
 ## Simulation set-up
 
 Every analog block is simulated as transistors with estimated wire loads and a bottom-plate load of 1%
-of each MIM capacitor. The controller's RTL runs in ngspice through d_cosim with Verilator, behind XSPICE
+of each MIM capacitor whose bottom plate is on a signal net. A MIM whose bottom plate is on ground (the
+array units, the decap, the divider's lower speed-up capacitor and the reference filter) gets none,
+because that load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator, behind XSPICE
 bridges with 100 ps edges. The bridges drive 0 and 1.2 V into the blocks' input inverters, also while
 VO is lower during start-up. The controller's supply current is not simulated from its gates: a
 72 kohm resistor from VO to ground draws its 20 uW budget at 1.2 V in its place, until the flow reports
