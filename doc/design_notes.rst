@@ -78,3 +78,16 @@ Steady window inside the start-up
   (4.25 us). From there it holds at 18 with 10 fires in every 16 slots, inside the hold band, up to the
   end of the run at 8 us. The steady bench now runs 5 us and measures from 3 us, after the fast steps.
   Its code span still includes the last window steps of the start-up.
+
+Ripple window inside the start-up
+  The first VBAT ramp bench measured the 0.72 V ripple from 2 to 3 us. At tt it gave 45.6 mV there,
+  against 18.7 mV in the steady run at the same point, and a ripple change of 18.5 mV, because VO was
+  still settling from the start at VBAT (start-up settles near 2.9 us). The bench now holds 0.72 V until
+  4.5 us and measures from 3.5 to 4.5 us, ramps to 0.86 V by 6.5 us and measures from 8 to 9.5 us. The
+  change is then 10.3 mV at tt and at most 11.0 mV at ss (vbatstep bench).
+
+Stack delay bench without a decision
+  The first strobe-to-stack bench switched VREF between slots to make only the armed slot decide low.
+  The comparator's reference input filters VREF through 325 kohm and 2 pF, so the reference never moved
+  within a slot and FIRE never rose. The bench now holds VO at 1.15 V, so every strobe decides low, and
+  only the armed slot stacks.
