@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/cosim/cahrex_ctrl_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist cosim sim test clean
+.PHONY: all netlist cosim sim mismatch test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -34,16 +34,28 @@ $(COSIM): cosim/cahrex_ctrl_cosim.v $(RTL)
 	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
 # whole pump at one corner, without the mismatch samples
+SIM_VIEW_schematic := --schematic
+SIM_VIEW_extracted :=
+
 sim: netlist cosim
-ifneq ($(VIEW),schematic)
-	@echo "VIEW=$(VIEW): only the schematic view exists, the drawn pump cell is pending"; exit 1
+ifeq ($(filter schematic extracted,$(VIEW)),)
+	@echo "VIEW=$(VIEW): choose schematic or extracted"; exit 1
 endif
 	for bench in startup steady loadstep; do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 $(SIM_VIEW_$(VIEW)) || exit 1; \
 	done
 
+# 30 fixed-seed mismatch samples of the steady bench at tt, 0.72 V, 200 uA (not part of CI)
+mismatch: netlist cosim
+	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=0.72 --at iload=200u \
+	  --out build/signoff/mismatch
+
+# known-answer tests of the project's own measurements
+test-measure:
+	python3 tests/run_cases.py tests/cases/*.sp
+
 # what CI runs: every configuration, whole, then the open items
-test: netlist cosim
+test: netlist cosim test-measure
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \

@@ -1,27 +1,13 @@
 cahrex steady operation at one VBAT and load
 .param iload=200u
-.include $ROOT/spice/pumpslice.sp
-.include $ROOT/spice/cahrex.sp
+.param release=100n
+.include $ROOT/benches/pump_bench.inc
 
 * cell through its source resistance
 vcell cell 0 {vdd}
 rcell cell vbat 10
 
-* clock, reset and reference through pad impedances
-vclock clock_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-rclock clock_source clk 1k
-cclock clk 0 0.5p
-vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
-rreset reset_source rst_n 1k
-creset rst_n 0 0.5p
-vreference reference_source 0 0.6
-rreference reference_source vref 1k
-creference vref 0 10p
-
-xdut vbat vo 0 clk rst_n vref cahrex
-
-* load: 400 pF of MIM and a resistor for the row's current
-xload vo 0 cap_cmim w=516.4e-6 l=516.4e-6
+* load resistor for the row's current
 vsense vo load 0
 rload load 0 {1.2/iload}
 
