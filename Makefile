@@ -12,7 +12,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/cosim/cahrex_ctrl_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist cosim sim test clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+LAYOUT := build/layout/pumpcell.gds
+
+.PHONY: all netlist cosim sim test clean layout drc lvs plot
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -42,8 +47,47 @@ endif
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
+# pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/pumpcell.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	$(MAGIC) layout/pumpcell.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@! grep -qi 'error' $(@D)/magic.log || { cat $(@D)/magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; echo "layout/pumpcell.tcl wrote no $@"; exit 1; }
+
+# Magic's full rules, then the kit's main and maximal KLayout decks on one thread
+drc: layout
+	$(MAGIC) layout/drc.tcl < /dev/null > build/layout/drc_magic.log 2>&1 || { tail -20 build/layout/drc_magic.log; exit 1; }
+	@grep -q '^magic drc errors: 0$$' build/layout/drc_magic.log || { tail -20 build/layout/drc_magic.log; exit 1; }
+	klayout -b -r $(KLAYOUT_DRC)/ihp-sg13g2.drc -rd input=$(CURDIR)/$(LAYOUT) -rd topcell=pumpcell -rd threads=1 \
+	  -rd run_mode=flat -rd no_recommended=false -rd report=$(CURDIR)/build/layout/drc_main.lyrdb > build/layout/drc_main.log 2>&1
+	klayout -b -r $(KLAYOUT_DRC)/rule_decks/sg13g2_maximal.drc -rd input=$(CURDIR)/$(LAYOUT) -rd topcell=pumpcell -rd threads=1 \
+	  -rd run_mode=flat -rd report=$(CURDIR)/build/layout/drc_maximal.lyrdb > build/layout/drc_maximal.log 2>&1
+	@for deck in main maximal; do \
+	  grep -q 'completed' build/layout/drc_$$deck.log || { tail -5 build/layout/drc_$$deck.log; echo "KLayout $$deck deck did not finish"; exit 1; }; \
+	  count=$$(grep -c '<item>' build/layout/drc_$$deck.lyrdb); \
+	  echo "KLayout $$deck deck: $$count violations"; \
+	  test "$$count" -eq 0 || exit 1; \
+	done
+
+# netgen against Magic's extraction; the dummy units, both plates on GND, are dropped as
+# shorted devices first, because netgen keeps them
+lvs: layout netlist
+	$(MAGIC) layout/lvs.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/pumpcell.lvs.spice || { tail -20 build/layout/extract.log; exit 1; }
+	awk '!($$4 == "cap_cmim" && $$2 == $$3)' build/layout/pumpcell.lvs.spice > build/layout/pumpcell.layout.spice
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/netlist/pumpcell.spice > build/layout/pumpcell.schematic.spice
+	cd build/layout && netgen -batch lvs "pumpcell.layout.spice pumpcell" "pumpcell.schematic.spice pumpcell" \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl lvs.out > netgen.log 2>&1
+	@grep -q 'Final result: Circuits match uniquely' build/layout/lvs.out || { tail -30 build/layout/lvs.out; exit 1; }
+	@echo "netgen: circuits match uniquely"
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/pumpcell_layout.png
+
 # what CI runs: every configuration, whole, then the open items
-test: netlist cosim
+test: netlist cosim layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \

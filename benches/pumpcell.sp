@@ -53,11 +53,12 @@ meas tran vtop31 find v(xcell.top) at=2800n
 meas tran vbat31 find v(vbat) at=2800n
 let gain_code0 = vtop0/vbat0
 let gain_code31 = vtop31/vbat31
-* expected gains from the drawn plates (1.5 fF/um2, 40 aF/um of edge) and the wire loads in the cell
-let ctop = 1.5e-15*258.2*258.2 + 40e-18*4*258.2 + 40e-15
-let cunit = 1.5e-15*30.28*30.28 + 40e-18*4*30.28
-let expect0 = ctop/(ctop + 200e-15)
-let expect31 = ctop/(ctop + 31*cunit + 400e-15)
+* expected gains from the drawn plates alone: 74 flying units and 31 array units of 30 um
+* (1.5 fF/um2, 40 aF/um of edge)
+let cunit = 1.5e-15*30*30 + 40e-18*4*30
+let ctop = 74*cunit
+let expect0 = 1
+let expect31 = ctop/(ctop + 31*cunit)
 let err0 = 100*abs(gain_code0/expect0 - 1)
 let err31 = 100*abs(gain_code31/expect31 - 1)
 let gain_err_pct = (err0 + err31 + abs(err0 - err31))/2

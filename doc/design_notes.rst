@@ -91,3 +91,48 @@ Stack delay bench without a decision
   The comparator's reference input filters VREF through 325 kohm and 2 pF, so the reference never moved
   within a slot and FIRE never rose. The bench now holds VO at 1.15 V, so every strobe decides low, and
   only the armed slot stacks.
+
+Pump cell layout
+----------------
+
+The figures in this section are from the drawn cell: Magic's extraction, the kit's KLayout deck,
+Magic's full rules and the pumpcell_share bench on the extracted netlist, unless an entry says
+schematic.
+
+Array plates off ground
+  The first LVS of the drawn cell (signoff extract) found the array's Metal5 bottom-plate sheet as a
+  net of its own that held the bottom plates of all five bits. The Metal5 strip from the ground rail
+  touched the sheet only at a corner. The strip now overlaps the sheet by 4 um.
+
+Bulk tap beside the gate ring
+  The first KLayout run reported 11 M1.e, 22 M2.b and 4 M2.d errors. The Metal1 pad drawn under each
+  guard ring for the bulk contact made the ring wider than 0.3 um, so M1.e asked 0.22 um against the
+  generator's gate ring at 0.20 um. The pad now joins the ring through two 0.2 um necks. The gate's
+  Metal2 exit left a 5 nm notch beside the generator's gate contacts and now covers them (0.72 um
+  wide). The unused gate pad of each single-finger switch was below the minimum Metal2 area and is
+  extended.
+
+TopMetal1 straps across MIM edges
+  Magic's full rules reported 273 MIM.e errors where TopMetal1 straps between flying-capacitor units
+  crossed a MIM edge, which the KLayout deck passed. The flying capacitor's top plates are now joined
+  by one TopMetal2 line a column, and the lines go down to the top-plate rail. Magic also flagged every
+  stacked via that had no metal past its edge (M2.c1 to M5.c1 and V2.c1 to V4.c1, 1,160 boxes), so each metal now runs
+  0.05 um past the via in one direction.
+
+Magic's rules on the GDS read back
+  On the GDS read back, Magic's full rules report MIM.e around every MIM unit (556 boxes). A single
+  cap_cmim from the kit's generator, written and read back alone, gives 4 of the same boxes, so the
+  read-back layers are the cause. make drc runs Magic's rules on the cell as the script drew it
+  (flattened), where they find no error, and the KLayout decks on the GDS.
+
+Dummy units in netgen
+  netgen keeps the dummy units, whose plates are both on GND, as one merged capacitor, and reported a
+  device mismatch. make lvs removes every capacitor with both terminals on one net before netgen, as
+  signoff's LVS does with shorted dummies.
+
+Share bench with GSB at VBAT
+  The first pumpcell_share bench drove the off-level of GSB from VBAT and gave a gain error of 2.7% at
+  code 31 on the schematic (tt). With GSB at 0.78 V and WO near VO, the well switch from the top plate to
+  WO conducted, and the shared level crept up by about 80 uV/ns. The drivers hold GSB at VO while the
+  cell shares, and the bench now does the same. The error is then 0.017% on the schematic and 0.25% on
+  the extracted cell (tt).
