@@ -60,9 +60,9 @@ $(LAYOUT): layout/pumpcell.tcl
 drc: layout
 	$(MAGIC) layout/drc.tcl < /dev/null > build/layout/drc_magic.log 2>&1 || { tail -20 build/layout/drc_magic.log; exit 1; }
 	@grep -q '^magic drc errors: 0$$' build/layout/drc_magic.log || { tail -20 build/layout/drc_magic.log; exit 1; }
-	klayout -b -r $(KLAYOUT_DRC)/ihp-sg13g2.drc -rd input=$(CURDIR)/$(LAYOUT) -rd topcell=pumpcell -rd threads=1 \
+	klayout -b -r $(KLAYOUT_DRC)/ihp-sg13g2.drc -rd input=$(abspath $(LAYOUT)) -rd topcell=pumpcell -rd threads=1 \
 	  -rd run_mode=flat -rd no_recommended=false -rd report=$(CURDIR)/build/layout/drc_main.lyrdb > build/layout/drc_main.log 2>&1
-	klayout -b -r $(KLAYOUT_DRC)/rule_decks/sg13g2_maximal.drc -rd input=$(CURDIR)/$(LAYOUT) -rd topcell=pumpcell -rd threads=1 \
+	klayout -b -r $(KLAYOUT_DRC)/rule_decks/sg13g2_maximal.drc -rd input=$(abspath $(LAYOUT)) -rd topcell=pumpcell -rd threads=1 \
 	  -rd run_mode=flat -rd report=$(CURDIR)/build/layout/drc_maximal.lyrdb > build/layout/drc_maximal.log 2>&1
 	@for deck in main maximal; do \
 	  grep -q 'completed' build/layout/drc_$$deck.log || { tail -5 build/layout/drc_$$deck.log; echo "KLayout $$deck deck did not finish"; exit 1; }; \
@@ -80,8 +80,9 @@ lvs: layout netlist
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/netlist/pumpcell.spice > build/layout/pumpcell.schematic.spice
 	cd build/layout && netgen -batch lvs "pumpcell.layout.spice pumpcell" "pumpcell.schematic.spice pumpcell" \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl lvs.out > netgen.log 2>&1
-	@grep -q 'Final result: Circuits match uniquely' build/layout/lvs.out || { tail -30 build/layout/lvs.out; exit 1; }
-	@echo "netgen: circuits match uniquely"
+	@grep -q 'Final result: Circuits match uniquely' build/layout/lvs.out && ! grep -q 'Property errors' build/layout/lvs.out \
+	  || { grep -B2 -A2 'delta=\|Final result\|Property errors' build/layout/lvs.out; exit 1; }
+	@echo "netgen: circuits match uniquely, with no property error"
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/pumpcell_layout.png
