@@ -16,6 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 LAYOUT := build/layout/pumpcell.gds
+PYTHON_EXE ?= python3
 
 .PHONY: all netlist cosim sim test clean layout drc lvs plot
 .DELETE_ON_ERROR:
