@@ -1,12 +1,13 @@
 pump cell alone: shared top-plate level at codes 0 and 31 against the drawn plates
-* reset and charge, then share at code 0; reset and charge again, then share at code 31
+* reset and charge, share at code 0, then the same at code 31
 
 vcell cell 0 {vdd}
 rcell cell vbat 10
 vout outs 0 1.2
 rout outs vo 1
 
-* gate drive through 1 kohm with 0.2 ns edges; the off-level of GCT is VBAT, and that of GSB and GST is VO, as in the drivers
+* gate drive through 1 kohm with 0.2 ns edges
+* GCT is off at VBAT, and GSB and GST at VO, as in the drivers
 vgct gctd 0 pwl(0 0 210n 0 210.2n {vdd} 420n {vdd} 420.2n 0 630n 0 630.2n {vdd})
 vgcb gcbd 0 1.2
 vgsh gshd 0 pwl(0 0 220n 0 220.2n 1.2 400n 1.2 400.2n 0 640n 0 640.2n 1.2 820n 1.2 820.2n 0)

@@ -1,5 +1,4 @@
-# Magic's full rules on the cell as drawn, flattened so that the strap and via checks see
-# the generated devices' metal
+# Magic's full rules on the cell as the script drew it, flattened into one cell
 drc off
 addpath build/layout
 load pumpcell

@@ -7,8 +7,8 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# contacts from metal $from up to metal $to, stacked in one box; each metal runs 0.05 um
-# past the box in y, which Magic's one-direction overlap rules ask for
+# contacts from metal $from up to metal $to, stacked in one box. Each metal runs 0.05 um
+# past the box in y, which Magic's one-direction overlap rules ask for.
 proc stack {from to x0 y0 x1 y1} {
     for {set level $from} {$level <= $to} {incr level} {
         rect m$level $x0 [expr {$y0 - 0.05}] $x1 [expr {$y1 + 0.05}]
@@ -131,8 +131,8 @@ for {set net 0} {$net < 5} {incr net} {
     tag N$net m6 [expr {$array_x + 7 * $pitch + 10.0}] [lindex $bar 0] [expr {$array_x + 7 * $pitch + 12.0}] [lindex $bar 1]
 }
 
-# flying capacitor units; TopMetal2 joins each column's top plates and takes them down to
-# the top-plate rail, because Magic's MIM.e check flags TopMetal1 straps that cross a MIM edge
+# flying capacitor units, whose top plates are joined by one TopMetal2 line a column down to
+# the top-plate rail. Magic's MIM.e check flags TopMetal1 straps that cross a MIM edge.
 for {set index 0} {$index < $fly_units} {incr index} {
     set column [expr {$index / 7}]
     set row [expr {$index % 7}]
@@ -256,8 +256,8 @@ foreach {name type width fingers x upper lower gate bulk} $switches {
     stack 1 4 [expr {$x - 1.3}] [expr {$ring - 1.0}] [expr {$x - 0.75}] [expr {$ring - 0.3}]
     exit_to $bulk [expr {$x - 1.025}] 0.55 [expr {$ring - 1.0}] [expr {$ring - 0.3}]
 
-    # gate on metal2, down to the pins, or up to the top plate; the unused pad gets more
-    # metal2 to reach the minimum area (M2.d)
+    # gate on metal2, down to the pins or up to the top plate. The unused pad gets more
+    # metal2 to reach the minimum area (M2.d).
     set pad [expr {$half_width + 0.17}]
     if {$gate eq "TOP"} {
         set center [expr {([lindex $top_rail 0] + [lindex $top_rail 1]) / 2.0}]
