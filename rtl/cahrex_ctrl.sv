@@ -111,19 +111,29 @@ module cahrex_ctrl (
   end
 
   // code search
+  // A new code reaches VO four to five slots later, so a fast step waits out four slots after any step.
   // Only one step is taken per slot. When the window and the history disagree, less gain (code up) wins.
-  logic window_end;
-  logic step_up;
-  logic step_down;
+  logic       window_end;
+  logic       fast_ready;
+  logic       step_up;
+  logic       step_down;
+  logic [1:0] holdoff_q;
 
   assign window_end = armed_q & (slot_q == 4'd15);
-  assign step_up    = armed_q & ((window_end & (total < 5'd9)) | (history_fires <= 4'd2));
-  assign step_down  = armed_q & ((window_end & (total > 5'd11)) | (history_fires == 4'd8));
+  assign fast_ready = holdoff_q == 2'd0;
+  assign step_up    = armed_q & ((window_end & (total < 5'd9)) | (fast_ready & (history_fires <= 4'd2)));
+  assign step_down  = armed_q & ((window_end & (total > 5'd11)) | (fast_ready & (history_fires == 4'd8)));
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n)                         code <= 5'd31;
     else if (step_up && code != 5'd31)  code <= code + 5'd1;
     else if (!step_up && step_down && code != 5'd0) code <= code - 5'd1;
+  end
+
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)                      holdoff_q <= 2'd0;
+    else if (step_up || step_down)   holdoff_q <= 2'd3;
+    else if (armed_q && !fast_ready) holdoff_q <= holdoff_q - 2'd1;
   end
 
 endmodule
