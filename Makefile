@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/cosim/cahrex_ctrl_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist cosim sim test clean
+.PHONY: all netlist cosim sim test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -42,8 +42,12 @@ endif
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
-# what CI runs: every configuration, whole, then the open items
-test: netlist cosim
+# the project's own measurement scripts against known-answer logs
+test-measure:
+	python3 tests/test_soa_count.py
+
+# what CI runs: the measurement tests, every configuration, whole, then the open items
+test: netlist cosim test-measure
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \

@@ -1,0 +1,21 @@
+sg13_lv safe-operating-area warnings with the drain stepped past 1.6 V
+* The kit's MOS library sets SWSOA to 0 on its first line, so the check is switched on here, after the
+* models. A .param SWSOA placed ahead of the library is overridden by it.
+.param SWSOA=1
+
+vgate gatesrc 0 {vdd}
+rgate gatesrc gate 1k
+vdrain drainsrc 0 pwl(0 0 100n 0 110n 1.5 300n 1.5 310n 1.7 500n 1.7)
+rdrain drainsrc drain 100
+xdut drain gate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+.control
+save v(drain) v(gate)
+tran 1n 500n
+
+* 1.5 V before 300 ns, 1.7 V after
+meas tran vds_below max v(drain) from=150n to=300n
+meas tran vds_above max v(drain) from=350n to=500n
+print vds_below vds_above
+.endc
+.end
