@@ -355,6 +355,9 @@ C {lab_pin.sym} 920 3620 0 0 {name=l237 lab=mct_on}
 C {lab_pin.sym} 880 3650 0 0 {name=l238 lab=charge_n}
 C {lab_pin.sym} 920 3680 0 0 {name=l239 lab=GND}
 C {lab_pin.sym} 920 3650 0 0 {name=l240 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1400 3650 0 0 {name=CSENSE model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3620 0 0 {name=l600 lab=mct_on}
+C {lab_pin.sym} 1400 3680 0 0 {name=l601 lab=GND}
 T {0.3/2 um: much weaker than the replica, and off while charge_n is low, so it draws no static current} 950 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3500 0 0 {name=MPGSH0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 3470 0 0 {name=l241 lab=VO}
