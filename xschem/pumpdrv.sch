@@ -314,6 +314,10 @@ C {lab_pin.sym} 920 2980 0 0 {name=l207 lab=gst_1}
 C {lab_pin.sym} 920 2950 0 0 {name=l208 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3050 0 0 {name=MNGST1 l=0.13u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3020 0 0 {name=l209 lab=gst_1}
+C {sg13g2_pr/cap_cmim.sym} 1400 3050 0 0 {name=CGST model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3020 0 0 {name=l602 lab=gst_1}
+C {lab_pin.sym} 1400 3080 0 0 {name=l603 lab=GND}
+T {4 um MIM, about 25 fF: holds gst_1 when stack and msb_on fall at the end of stack, which kicked it 0.45 V below ground} 1450 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 3050 0 0 {name=l210 lab=GCT}
 C {lab_pin.sym} 920 3080 0 0 {name=l211 lab=gst_2}
 C {lab_pin.sym} 920 3050 0 0 {name=l212 lab=GND}
@@ -358,6 +362,7 @@ C {lab_pin.sym} 920 3650 0 0 {name=l240 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1400 3650 0 0 {name=CSENSE model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 3620 0 0 {name=l600 lab=mct_on}
 C {lab_pin.sym} 1400 3680 0 0 {name=l601 lab=GND}
+T {4 um MIM, about 25 fF: holds mct_on when GSH falls at the end of share, which kicked it 0.5 V below ground} 1450 3640 0 0 0.2 0.2 {}
 T {0.3/2 um: much weaker than the replica, and off while charge_n is low, so it draws no static current} 950 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3500 0 0 {name=MPGSH0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 3470 0 0 {name=l241 lab=VO}
