@@ -91,3 +91,209 @@ Stack delay bench without a decision
   The comparator's reference input filters VREF through 325 kohm and 2 pF, so the reference never moved
   within a slot and FIRE never rose. The bench now holds VO at 1.15 V, so every strobe decides low, and
   only the armed slot stacks.
+
+Crossings
+---------
+
+The blocks that stay schematic were run once, outside CI, at the crossings that the specification's
+ranges allow. Each run is ``signoff sim`` of one bench at one point, from the schematic with the
+estimated wire and bottom-plate loads, on commit f80af29 for the pumpcell bench and on d975de9 for the
+precharge and ctrl_path benches, whose cells have not changed since. The two corners with
+passives against the transistors are not in the locked limits, so they were given in a configuration
+that includes signoff/cahrex.toml and adds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Transistors
+     - Resistors and capacitors
+     - VBAT
+     - Temperature
+   * - slow and cold (the ss corner)
+     - ss
+     - wcs
+     - 0.72 V
+     - 0 C
+   * - fast and hot at low supply (``--corner ff --at temp=70 --at vdd=0.72``)
+     - ff
+     - bcs
+     - 0.72 V
+     - 70 C
+   * - ss_bcs
+     - ss
+     - bcs
+     - 0.72 V
+     - 0 C
+   * - ff_wcs
+     - ff
+     - wcs
+     - 0.86 V
+     - 70 C
+
+Every row of the three benches is met at every point. The tt and ff columns are the same benches at the
+locked corners, for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - ff, 0.72 V
+     - ss_bcs
+     - ff_wcs
+   * - precharge_drop
+     - at most 10 mV
+     - 2.25
+     - 3.75
+     - 1.56
+     - 1.81
+     - 3.75
+     - 1.56
+   * - precharge_leakage
+     - at most 1 uA
+     - 0.0040
+     - 0.0002
+     - 0.203
+     - 0.230
+     - 0.0001
+     - 0.203
+   * - pumpcell_gain
+     - at most 1%
+     - 0.034
+     - 0.240
+     - 0.567
+     - 0.375
+     - 0.078
+     - 0.364
+   * - pumpcell_driver_charge
+     - at most 2 pC
+     - 1.48
+     - 1.41
+     - 1.63
+     - 1.61
+     - 1.38
+     - 1.66
+   * - pumpcell_reserve
+     - at most 0.83
+     - 0.359
+     - 0.615
+     - 0.259
+     - 0.583
+     - 0.676
+     - 0.218
+   * - driver_gap_stack_entry
+     - at least 0 ns
+     - 0.181
+     - 0.224
+     - 0.142
+     - 0.151
+     - 0.221
+     - 0.143
+   * - driver_gap_stack_exit
+     - at least 0 ns
+     - 0.148
+     - 0.183
+     - 0.118
+     - 0.130
+     - 0.179
+     - 0.122
+   * - driver_gap_share
+     - at least 0 ns
+     - 0.566
+     - 0.373
+     - 0.665
+     - 0.392
+     - 0.272
+     - 0.753
+   * - dff_reset
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - logic_path_slot
+     - at least 0 ns
+     - 39.0
+     - 22.6
+     - 44.3
+     - 41.3
+     - 24.2
+     - 44.1
+
+The smallest margins are at ss_bcs. With the bcs capacitors a fire at code 0 carries 16.9 pC against
+18.6 pC at ss, so the reserve rises from 0.615 to 0.676, and the share gap is the smallest of all points. The
+gain, reserve and charge figures of the pumpcell bench rest on the present capacitor values and hold
+only until the pump cell is drawn with 30 um units. The gaps and the logic path do not depend on them.
+
+Leakage below the printed unit
+  At ss and ss_bcs the precharge bench printed a leakage of 0.00019 and 0.00008 uA, and signoff took
+  the figure for one printed without its unit prefix, so the row was not measured at the ss corner. The
+  figure is correct in uA. The bench now lists leak_ua in as_printed.
+
+Device voltage limits
+---------------------
+
+The kit's PSP model checks the six terminal-pair voltages of every sg13_lv device against the 1.6 V of
+its model card only when the netlist parameter SWSOA is 1. The kit's MOS library sets SWSOA to 0 on its
+first line. ``.option warn=1`` and ``maxwarns`` have no effect on these devices. The parameter must be
+set after the model library, because a ``.param SWSOA=1`` ahead of it is overridden by the library's own
+line. In a sign-off configuration this is a file holding ``.param SWSOA=1`` given in ``[spice]
+include``, which signoff places after the models. Each warning is a line of the run's log:
+
+.. code-block:: text
+
+   OSDI(debug) n.xdut.nsg13_lv_nmos: PSP103VA: Vds=1.69008 has exceeded Vds_max=1.6
+
+The model prints a line for each terminal pair each time it is evaluated, so the count grows with the
+Newton iterations and is not a number of devices or of time points. benches/soa_check.sp holds the drain
+of one sg13_lv_nmos at 1.5 V and then at 1.7 V. It printed 806, 806 and 800 lines at tt, ss and ff, all
+from the 1.7 V step, none without the parameter and none with only ``.option warn=1 maxwarns=10``
+(schematic). The operating point's iterates warn too, with values of up to 188 kV, so
+benches/soa_count.py counts only the lines that follow the start of the transient.
+
+Share gate's sense node kicked below ground
+  With the check on, the pumpcell bench gave 1122 warnings in the transient at tt, all on MNSENSE (Vgd
+  up to 1.70 V) and MPGSH2 (Vgb up to 1.72 V). When GSH falls at the end of share, the gate of MPGSH2
+  couples the fall into mct_on, which only the 0.3/2 um pull-down holds, and mct_on went to -0.52 V at
+  tt, -0.47 V at ss and -0.56 V at ff. A 4 um cap_cmim (about 25 fF) from mct_on to ground now holds the
+  dip to -0.24, -0.21 and -0.28 V, and the highest Vgd and Vgb to 1.43 to 1.48 V. The share gap grows
+  from 0.337 to 0.566 ns at tt and from 0.125 to 0.373 ns at ss (pumpcell bench, schematic).
+
+GST gate's inner node kicked below ground
+  At ss the same run then gave 327 warnings on MNGST0, with Vds up to 1.626 V. The node gst_1 between
+  MNGST0 and MNGST1 went to -0.45 V when stack and msb_on fall at the end of stack. A second 4 um
+  cap_cmim on gst_1 holds it to -0.32 V and the Vds of MNGST0 to 1.50 V. The stack delay is unchanged
+  (14.6 ns at ss, 11.2 ns at tt, stack_delay bench, schematic).
+
+Warnings from rejected iterates at ff
+  After both capacitors the pumpcell bench gives no warning at tt, ss and ss_bcs, and 30, 18 and 16
+  lines at ff, ff at 0.72 V, and ff_wcs. They name the SHR input inverter, its buffer and MPCHG1, with
+  values of 1.60 to 1.90 V. The saved waveform of the same run keeps SHR within 0 to 1.2 V and shr_n
+  within -0.016 to 1.218 V, so these lines come from Newton iterates that were not accepted. A count of
+  zero therefore cannot yet be required of the pumpcell bench at ff.
+
+Planted driver fault
+--------------------
+
+The planted slip in pumpdrv (tests/faults/pumpdrv_share_sense.patch) connects the third input of the
+share gate to the logic signal charge in place of mct_on, so the share switch waits for the logic that
+turns the top-plate charge switch off and not for the switch itself. On commit f80af29 the pumpcell
+bench gives a share gap of -0.042 ns at tt, -0.307 ns at ss, -0.359 ns at ss_bcs and -0.026 ns at ff
+at 0.72 V, so driver_gap_share fails there. At ff the gap stays at +0.020 ns and at ff_wcs at +0.033 ns,
+so the slip is not caught at the ff corner (schematic).
+
+Bottom-plate interlocks not shown by the gap rows
+  Each of the following slips was run on the pumpcell bench at tt, ss and ff on commit d975de9, and
+  none made a gap row fail. The VBAT switch's gate taking GRB in place of GCB, so that it no longer waits for the ground
+  switch, gave an entry gap of 0.026, 0.035 and 0.015 ns. The ground switch's gate taking GST in place
+  of GSB gave an exit gap of 0.062, 0.085 and 0.037 ns. Without its interlock, the ground switch's gate
+  chain and the VBAT switch's buffer race to within 40 ps, and the 0.4 V thresholds of the gap rows place
+  that race on the passing side. Exchanging the two feedback nets stops the drivers altogether, and the
+  bench then has no figure. The interlocks are therefore needed for margin, and no gap row at 0.4 V
+  shows that they are in place.
