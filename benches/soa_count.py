@@ -21,7 +21,7 @@ def count(text):
     if aborted := [line for line in lines if ABORTED.search(line)]:
         raise ValueError(f"the run stopped: {aborted[0].strip()}")
 
-    # The operating point's Newton iterates reach hundreds of volts and warn too, so only warnings
+    # The operating point's Newton iterates reach kilovolts and warn too, so only warnings
     # from the transient are counted. A violation in the operating point persists into it.
     warnings = 0
     for n, line in enumerate(lines):
