@@ -257,6 +257,9 @@ from the 1.7 V step, none without the parameter and none with only ``.option war
 (schematic). The operating point's iterates warn too, with values of up to 188 kV, so
 benches/soa_count.py counts only the lines that follow the start of the transient.
 
+With the check on, the precharge bench gives no warning at tt, ss, ff, ff at 0.72 V, ss_bcs and ff_wcs,
+and the ctrl_path bench none at ss and ff_wcs (schematic). The pumpcell bench gave the failures below.
+
 Share gate's sense node kicked below ground
   With the check on, the pumpcell bench gave 1122 warnings in the transient at tt, all on MNSENSE (Vgd
   up to 1.70 V) and MPGSH2 (Vgb up to 1.72 V). When GSH falls at the end of share, the gate of MPGSH2
