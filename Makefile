@@ -59,6 +59,7 @@ mismatch: netlist cosim layout
 # known-answer tests of the project's own measurements
 test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
+	python3 tests/test_soa_count.py
 
 # pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
 layout: $(LAYOUT)
