@@ -6,7 +6,8 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 WARNING = re.compile(rf"^OSDI\(debug\) \S+: PSP103VA: (V(?:gs|gd|gb|ds|db|sb))=({NUMBER}) has exceeded \1_max=({NUMBER})$")
-ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^error:", re.I)
+# a failed measure is the deck's own matter (its may_fail), not a stopped run
+ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b(?!: measure)|(?-i:^error:)", re.I)
 
 
 def count(text):

@@ -111,7 +111,8 @@ module cahrex_ctrl (
   end
 
   // code search
-  // A new code reaches VO four to five slots later, so a fast step waits out four slots after any step.
+  // A new code reaches VO four to five slots later, so a fast step waits out three slots after any step.
+  // Four slots settle without overshoot but take 6 us to bring the code from 31 to 0 at ss, 0.72 V, 200 uA.
   // Only one step is taken per slot. When the window and the history disagree, less gain (code up) wins.
   logic       window_end;
   logic       fast_ready;
@@ -132,7 +133,7 @@ module cahrex_ctrl (
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n)                      holdoff_q <= 2'd0;
-    else if (step_up || step_down)   holdoff_q <= 2'd3;
+    else if (step_up || step_down)   holdoff_q <= 2'd2;
     else if (armed_q && !fast_ready) holdoff_q <= holdoff_q - 2'd1;
   end
 
