@@ -37,24 +37,24 @@ C {lab_pin.sym} 320 280 0 0 {name=l15 lab=GND}
 C {lab_pin.sym} 320 250 0 0 {name=l16 lab=GND}
 T {turns the first stage off quickly} 340 290 0 0 0.15 0.15 {}
 T {dynamic preamplifier} 700 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MIP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MIP l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l17 lab=DIP}
 C {lab_pin.sym} 680 0 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 720 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 720 0 0 0 {name=l20 lab=GND}
-T {4 um x 1 um: pair sigma about 2.8 mV, its channel charge is most of the supply current} 740 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIM l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um x 1 um: pair sigma about 2 mV} 740 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIM l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=DIM}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=INMF}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=GND}
 T {matches MIP} 1040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 250 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 250 0 0 {name=MT1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 220 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 830 250 0 0 {name=l26 lab=CK}
 C {lab_pin.sym} 870 280 0 0 {name=l27 lab=GND}
 C {lab_pin.sym} 870 250 0 0 {name=l28 lab=GND}
-T {switch only: the pair sets the current} 890 290 0 0 0.15 0.15 {}
+T {long and narrow: limits the current so the pair runs near weak inversion, which raises the preamplifier gain} 890 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=MRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -220 0 0 {name=l29 lab=DIP}
 C {lab_pin.sym} 680 -250 0 0 {name=l30 lab=CK}
@@ -67,10 +67,10 @@ C {lab_pin.sym} 980 -250 0 0 {name=l34 lab=CK}
 C {lab_pin.sym} 1020 -280 0 0 {name=l35 lab=VO}
 C {lab_pin.sym} 1020 -250 0 0 {name=l36 lab=VO}
 T {matches MRP} 1040 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RREF w=0.5e-6 l=110e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RREF w=0.5e-6 l=220e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -630 0 0 {name=l37 lab=INM}
 C {lab_pin.sym} 1000 -570 0 0 {name=l38 lab=INMF}
-T {325 kohm: near the 350 kohm source resistance of the divider} 1020 -560 0 0 0.15 0.15 {}
+T {650 kohm: near the 650 kohm source resistance of the divider} 1020 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CREF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -630 0 0 {name=l39 lab=INMF}
 C {lab_pin.sym} 1200 -570 0 0 {name=l40 lab=GND}
@@ -83,37 +83,37 @@ C {lab_pin.sym} 1530 -300 0 0 {name=l42 lab=SB}
 C {lab_pin.sym} 1570 -330 0 0 {name=l43 lab=VO}
 C {lab_pin.sym} 1570 -300 0 0 {name=l44 lab=VO}
 T {switch only: the latch current is small at VO 0.72 V} 1590 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MAP l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 0 {name=l45 lab=XP}
 C {lab_pin.sym} 1380 -100 0 0 {name=l46 lab=DIP}
 C {lab_pin.sym} 1420 -130 0 0 {name=l47 lab=TOP}
 C {lab_pin.sym} 1420 -100 0 0 {name=l48 lab=VO}
-T {0.6 um x 0.2 um: its offset is divided by the preamplifier gain} 1440 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MAM l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 um x 0.3 um: its offset is divided by the preamplifier gain} 1440 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MAM l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -70 0 0 {name=l49 lab=XM}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=DIM}
 C {lab_pin.sym} 1720 -130 0 0 {name=l51 lab=TOP}
 C {lab_pin.sym} 1720 -100 0 0 {name=l52 lab=VO}
 T {matches MAP} 1740 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MLP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l53 lab=OP}
 C {lab_pin.sym} 1380 100 0 0 {name=l54 lab=OM}
 C {lab_pin.sym} 1420 70 0 0 {name=l55 lab=XP}
 C {lab_pin.sym} 1420 100 0 0 {name=l56 lab=VO}
 T {small, so regeneration is fast} 1440 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MLM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MLM l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 130 0 0 {name=l57 lab=OM}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=OP}
 C {lab_pin.sym} 1720 70 0 0 {name=l59 lab=XM}
 C {lab_pin.sym} 1720 100 0 0 {name=l60 lab=VO}
 T {matches MLP} 1740 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNP l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l61 lab=OP}
 C {lab_pin.sym} 1380 300 0 0 {name=l62 lab=OM}
 C {lab_pin.sym} 1420 330 0 0 {name=l63 lab=GND}
 C {lab_pin.sym} 1420 300 0 0 {name=l64 lab=GND}
 T {small, so regeneration is fast} 1440 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNM l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 0 {name=l65 lab=OM}
 C {lab_pin.sym} 1680 300 0 0 {name=l66 lab=OP}
 C {lab_pin.sym} 1720 330 0 0 {name=l67 lab=GND}

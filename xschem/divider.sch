@@ -7,11 +7,11 @@ E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VO}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=GND}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=OUT}
-C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=RT w=1e-6 l=460e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=RT w=1e-6 l=920e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=VO}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=OUT}
-T {700 kohm, 1 um wide: 0.86 uA at VO 1.2 V, and about 1 mV sigma of ratio mismatch at OUT} 20 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RB w=1e-6 l=460e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+T {1.3 Mohm, 1 um wide: 0.46 uA at VO 1.2 V, and about 0.7 mV sigma of ratio mismatch at OUT} 20 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RB w=1e-6 l=920e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=GND}
 T {matches RT} 20 240 0 0 0.15 0.15 {}
