@@ -37,13 +37,13 @@ C {lab_pin.sym} 320 280 0 0 {name=l15 lab=GND}
 C {lab_pin.sym} 320 250 0 0 {name=l16 lab=GND}
 T {turns the first stage off quickly} 340 290 0 0 0.15 0.15 {}
 T {dynamic preamplifier} 700 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MIP l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MIP l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l17 lab=DIP}
 C {lab_pin.sym} 680 0 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 720 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 720 0 0 0 {name=l20 lab=GND}
-T {8 um x 1 um: pair sigma about 2 mV} 740 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIM l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um x 4 um: pair sigma about 2 mV, narrow to keep the drain load small} 740 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIM l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=DIM}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=INMF}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=TAIL}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 1530 -300 0 0 {name=l42 lab=SB}
 C {lab_pin.sym} 1570 -330 0 0 {name=l43 lab=VO}
 C {lab_pin.sym} 1570 -300 0 0 {name=l44 lab=VO}
 T {switch only: the latch current is small at VO 0.72 V} 1590 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MAP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MAP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 0 {name=l45 lab=XP}
 C {lab_pin.sym} 1380 -100 0 0 {name=l46 lab=DIP}
 C {lab_pin.sym} 1420 -130 0 0 {name=l47 lab=TOP}
 C {lab_pin.sym} 1420 -100 0 0 {name=l48 lab=VO}
-T {1 um x 0.3 um: its offset is divided by the preamplifier gain} 1440 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MAM l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.6 um x 0.3 um: its offset is divided by the preamplifier gain} 1440 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MAM l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -70 0 0 {name=l49 lab=XM}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=DIM}
 C {lab_pin.sym} 1720 -130 0 0 {name=l51 lab=TOP}
