@@ -91,3 +91,113 @@ Stack delay bench without a decision
   The comparator's reference input filters VREF through 325 kohm and 2 pF, so the reference never moved
   within a slot and FIRE never rose. The bench now holds VO at 1.15 V, so every strobe decides low, and
   only the armed slot stacks.
+
+Comparator offset and supply current
+------------------------------------
+
+The comparator's random input offset is held by the project row comparator_offset_sigma, the sigma of
+offset_mv over 30 fixed-seed mismatch samples of the comparator bench at tt. The bench's input passes
+through a divider of its own, so the divider's ratio mismatch is part of the figure.
+
+Random offset above budget
+  The first comparator was estimated at 5.3 mV sigma from ten seeds at tt (comparator bench,
+  schematic), against the plan's 3 mV. Its cause was found with a working deck (not committed) that
+  runs the comparator bench's offset ramp at tt with a voltage source in series with one gate at a
+  time, 5 mV on the input pair and 20 mV on the latch devices. The shift of the trip point per volt of
+  gate offset gives each pair's share of the input-referred offset, which was then scaled by the
+  kit's Vt mismatch for that pair's area. The preamplifier's tail switch let the pair run at a large
+  overdrive, so the preamplifier gave a gain of only about 3 before the latch decided, and the small
+  latch devices contributed as much as the input pair.
+
+  The tail switch is now 0.3 um by 1 um. It limits the current, so the pair runs near weak inversion
+  and the preamplifier's gain rises to about 9. The pair is twice the area, the latch devices have
+  longer channels, and the divider's resistors are twice as long. The reference resistor RREF follows
+  the divider's source resistance to 650 kohm, which keeps the kick-back equal on both inputs.
+  The row is met at 2.44 mV sigma (30 samples, offsets from -2.88 to 7.87 mV).
+
+  ========================== ========================= ========================
+  Device                     Before (W/L, um)          After (W/L, um)
+  ========================== ========================= ========================
+  MIP, MIM (input pair)      4/1, 2 fingers            2/4, 2 fingers
+  MT1 (preamplifier tail)    0.5/0.13                  0.3/1
+  MAP, MAM (latch inputs)    0.6/0.2                   0.6/0.3
+  MLP, MLM (latch PMOS)      1/0.13                    1/0.2
+  MNP, MNM (latch NMOS)      0.5/0.13                  0.5/0.2
+  RREF (rhigh)               0.5/110, 325 kohm         0.5/220, 650 kohm
+  RT, RB (divider, rhigh)    1/460, 650 kohm each      1/920, 1.3 Mohm each
+  ========================== ========================= ========================
+
+  =================== =========================== ========================== =======================
+  Pair                Share of its gate offset    Input-referred sigma,      Input-referred sigma,
+                      at the input, after         before (mV)                after (mV)
+  =================== =========================== ========================== =======================
+  MIP, MIM            1.00                        2.76                       1.95
+  MAP, MAM            0.11 (0.31 before)          2.81                       0.83
+  MLP, MLM            0.05 (0.21 before)          1.83                       0.35
+  MNP, MNM            0.04 (0.08 before)          1.62                       0.65
+  divider ratio       1                           about 1.0                  about 0.7
+  =================== =========================== ========================== =======================
+
+  The divider figures are estimates from the kit's rhigh mismatch for the resistors' area. The root sum of
+  squares of the after column is 2.35 mV, against the 2.44 mV that the 30 samples give.
+
+Supply current above budget
+  The comparator and divider drew 5.45 uA from VO at tt against the plan's 3 uA (comparator bench and
+  divider bench, schematic, nominal runs without mismatch). Of that, 1.94 uA charges the FIRE load of
+  170 fF (the four pumpdrv inputs and their wire) in the comparator bench, where about half of the
+  strobes decide low. That share is set by the pump drivers and grows with the firing fraction. The
+  resized comparator draws more, because the preamplifier's charge per strobe grows with the pair's
+  area and drain width, which matching needs. A wide, short pair (8 um by 1 um, latch inputs 1 um by
+  0.3 um) took 3.47 uA at 2.18 mV sigma over the same 30 samples. The narrow, long pair (2 um by 4 um)
+  with the smaller latch inputs takes 3.15 uA at 2.44 mV sigma. The divider's longer resistors halve
+  its current.
+
+  ================================ ================ ================
+  Current from VO, tt (uA)         Before           After
+  ================================ ================ ================
+  comparator, without FIRE load    2.61             3.15
+  FIRE load                        1.94             2.07
+  divider                          0.90             0.45
+  total                            5.45             5.67
+  ================================ ================ ================
+
+  The 3 uA budget cannot be reached by resizing. The FIRE load alone takes about 2 uA, and the
+  preamplifier empties both of its output nodes in every strobe, so its charge follows the area
+  that sets the offset. A preamplifier whose tail charges a small capacitor (dynamic bias) stops
+  the discharge at about half the supply and would be the next step. It has not been designed or
+  simulated.
+
+  With the resized blocks, the noload bench at tt gives 90.7 uW of input power at no load (schematic,
+  one run), against the specification's 100 uW and 90.8 uW before.
+
+Corners and crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+The block rows were run on the final comparator and divider at the three corners and once at each
+crossing of the specification's ranges, with `signoff sim` and no mismatch samples (schematic). The
+comparator benches set VO themselves (1.2 V, and 0.72 to 1.26 V in comparator_lowvo), so VBAT reaches
+only stack_delay. The ss corner is already at 0 C and VBAT 0.72 V, so the slow and cold crossing is the
+ss corner run again with the temperature set to 0 C. The fast and hot crossing at low supply is the ff
+corner at 70 C with VBAT 0.72 V for stack_delay; the other three benches refuse a VBAT because their
+decks never use it, and were run at ff and 70 C. The crossings of passives against transistors use a
+configuration outside the repository that includes the sign-off configuration and adds two corners:
+ss transistors with bcs resistors, capacitors and HBTs at 0.72 V and 0 C, and ff transistors with wcs
+resistors, capacitors and HBTs at 0.86 V and 70 C.
+
+======================== ============= ===== ===== ====== ======= =========== ======= =======
+Row                      Limit         tt    ss    ff     ss, 0 C ff, 70 C,   ss, bcs ff, wcs
+                                                                  VBAT 0.72 V
+======================== ============= ===== ===== ====== ======= =========== ======= =======
+comparator_offset_sigma  at most 3 mV  2.44  \-    \-     \-      \-          \-      \-
+comparator_offset        within 3 mV   0.12  0.12  0.12   0.12    0.12        0.12    0.12
+comparator_decision      at most 10 ns 3.01  4.09  2.76   4.09    2.76        3.31    2.94
+comparator_low_supply    0 strobes     0     0     0      0       0           0       0
+comparator_high_decision 0 strobes     0     0     0      0       0           0       0
+stack_delay              at most 22 ns 11.05 14.52 8.50   14.52   8.62        13.04   9.79
+divider_lag              at most 3 ns  0.002 0.003 -0.007 0.003   -0.007      0.003   -0.001
+======================== ============= ===== ===== ====== ======= =========== ======= =======
+
+Every row is met at every corner and crossing, so no crossing row was added. The slowest low-VO
+decision is 11.4 ns from the strobe at ss (comparator_lowvo, VO 0.72 V), inside the 24 ns that the
+bench allows. The divider's lag is negative at ff because the speed-up capacitors then carry 3% more
+than the step (step_err_pct), which leaves the lag well inside its limit.

@@ -70,7 +70,7 @@ T {matches MRP} 1040 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RREF w=0.5e-6 l=220e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -630 0 0 {name=l37 lab=INM}
 C {lab_pin.sym} 1000 -570 0 0 {name=l38 lab=INMF}
-T {650 kohm: near the 650 kohm source resistance of the divider} 1020 -560 0 0 0.15 0.15 {}
+T {650 kohm: equal to the source resistance of the divider} 1020 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CREF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -630 0 0 {name=l39 lab=INMF}
 C {lab_pin.sym} 1200 -570 0 0 {name=l40 lab=GND}
