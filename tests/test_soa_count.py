@@ -42,6 +42,9 @@ class SoaCount(unittest.TestCase):
     def test_three(self):
         self.assertCount("warnings_3.log", 3)
 
+    def test_failed_measure_is_no_stop(self):
+        self.assertCount("failed_measure_1.log", 1)
+
     def test_operating_point_left_out(self):
         self.assertCount("operating_point_3.log", 3)
 
