@@ -1,7 +1,5 @@
 sg13_lv safe-operating-area warnings with the drain stepped past 1.6 V
-* The kit's MOS library sets SWSOA to 0 on its first line, so the check is switched on here, after the
-* models. A .param SWSOA placed ahead of the library is overridden by it.
-.param SWSOA=1
+* no SWSOA here: the row shows that the sign-off's own include switches the kit's check on
 
 vgate gatesrc 0 {vdd}
 rgate gatesrc gate 1k

@@ -92,6 +92,35 @@ Stack delay bench without a decision
   within a slot and FIRE never rose. The bench now holds VO at 1.15 V, so every strobe decides low, and
   only the armed slot stacks.
 
+Code search diving at the end of the start-up
+  At ss, VBAT 0.72 V and 50 uA the search took a fast step in every slot while eight of eight slots
+  fired. A new code reaches VO only four to five slots after it is set, and VO was still rising, so
+  the code fell from 31 to 2 by 2.1 us, climbed back to 17 by 3.3 us and settled at 18 at 3.45 us. The
+  steady window from 3 to 5 us then held a span of 5 codes. A 2-bit hold-off counter, loaded on every
+  step, now lets a fast step follow only after a set number of slots.
+
+  A 15 us trace of that point (ss, 0.72 V, 50 uA, steady deck run to 15 us, schematic pump cell with
+  estimated loads, the dec retiming flip-flop still in place) with a four-slot hold-off held the code at
+  31 for 13 slots and then stepped it once every four slots to 16 at 3.45 us, while VO rose from
+  0.93 V to 1.200 V. One window step took it to 17 at 5.05 us, and it held 17 up to 15 us with 11 or 12
+  fires in every 20 slots. There was no dive. The same hold-off at 200 uA (15 us trace, same set-up
+  with the kit's output buffers) was too slow, because there the code and not VO limits the rise. VO
+  reached 1.2 V only at 6.05 us, with the code at 3, and the code reached 0 at 9.05 us.
+
+  Traces of 8 us at the same two points with the extracted pump cell compared hold-offs of two and
+  three slots. With two, the code undershot to 9 at 50 uA (it settles at 17) and needed 3.9 us to
+  climb back by window steps. With three, it undershot to 11 at 3.1 us and then climbed one step a
+  window, and at 200 uA VO reached 1.2 V at 4.4 us with the code at 2, reaching 0 at 5.05 us. The
+  controller uses three slots. The steady bench runs 6 us and measures from 4.4 us, two search windows
+  before its end, and the VBAT ramp bench holds 0.72 V up to 6 us.
+
+Controller outputs at a fixed level
+  The dac bridges drove 1.2 V into the blocks' input inverters also while VO was at VBAT during the
+  start-up, which a controller supplied from VO cannot do. Every output now passes through the kit's
+  sg13g2_buf_1 supplied from VO. The dec retiming flip-flop was removed at the same time, because the
+  timestep stops that it was meant to cure had been cured by reltol 1e-4. In a 0.4 us run at tt (a short
+  deck outside the repository) the code line C4 and PRE_N sat at 0.892 V, the level of VO at that time.
+
 Pump cell layout
 ----------------
 
@@ -455,3 +484,24 @@ Every row is met at every corner and crossing, so no crossing row was added. The
 decision is 11.4 ns from the strobe at ss (comparator_lowvo, VO 0.72 V), inside the 24 ns that the
 bench allows. The divider's lag is negative at ff because the speed-up capacitors then carry 3% more
 than the step (step_err_pct), which leaves the lag well inside its limit.
+
+Preamplifier outputs above VO
+  With the kit's terminal-pair check on, the start-up bench at ss reported 43,732 warnings in its
+  transient (pump cell extracted), and the comparator bench alone at ss 24,895. Nearly all come from the
+  preamplifier: its outputs DIP and DIM reach about 1.76 V while VO is 1.2 V, so the input pair's
+  drain-to-bulk voltage and the latch inputs' gate-to-drain voltage pass 1.6 V. The comparator before
+  its resizing also warned on the same bench (1,518 lines, from the nodes XP and XM below ground). The
+  cause of the kick has not been found yet, and the rows device_limits_startup and
+  device_limits_vbatstep are listed as open.
+
+Cost of the extracted pump cell
+  With the pump cell extracted in all four slices, the whole pump at ss took 261 CPU seconds per
+  simulated microsecond in a 6 us steady run (0.72 V, 200 uA, eight runs sharing the cores), against
+  136 before on the schematic. The same 1 us start-up deck at ss took 272 s with the extracted cell and
+  151 s with the schematic one, 247 s with the comparator before its resizing, and 274 s with the
+  device-limit check on against 272 s without it, so the extracted cell's coupling capacitors carry
+  most of the cost. At reltol 2e-4 the extracted deck took 194 s, and VO at 1 us moved by 0.2 mV
+  (0.8935 V against 0.8937 V). The sign-off runs use reltol 2e-4, which the earlier timestep stops had
+  also passed, because at 1e-4 the locked rows need about 106 minutes of 8 cores, close to the
+  120 minutes that CI is given.
+

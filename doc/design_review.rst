@@ -84,3 +84,77 @@ row is listed in signoff/pending with its measured figure.
      - The transistor row stays. A run of the controller RTL around the model for at least 100 us at
        the four points of VBAT and load must hold the settled code span to 4 codes.
      - pending until the model exists (loop_stability_model in signoff/pending).
+
+Review of the first schematic design
+------------------------------------
+
+The schematic design was read a second time (netlists, benches and the report of a clean-clone CI
+run), and the code search was traced at two points. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ss, VBAT 0.72 V, 50 uA: fast steps take the code from 31 down to 2 while VO is still rising
+       towards 1.2 V, then back up to 17, and it settles at 18 only at 3.45 us, so the steady window
+       from 3 to 5 us reports a span of 5 codes. At tt, 0.86 V, 200 uA the code still climbs one step
+       a window at 4.2 us.
+     - serious
+     - A new code reaches VO four to five slots later, so the controller takes a fast step at most once
+       every four slots (a 2-bit hold-off counter loaded on every step).
+     - loop_stability at the four points of VBAT and load, every corner. The 15 us trace at ss,
+       0.72 V, 50 uA is described in the design notes.
+   * - L2
+     - The top-plate row allowed 1.65 V, above the 1.6 V that the sg13_lv model cards set on every
+       terminal pair. The share switch sees the whole top-plate voltage with its gate at 0 V.
+     - serious
+     - The project row top_plate_peak is held to 1.6 V, and a new row well_peak holds the wells WT and
+       WO to the same limit. The device-limit check of the kit's model is switched on in every run.
+     - top_plate_peak and well_peak on the vbatstep bench, every corner. The kit's model checks the
+       same limits once SWSOA is set, which the sign-off runs do, and the rows device_limits_vbatstep
+       and device_limits_startup hold the count of its warnings in the transient to 0.
+   * - L3
+     - The comparator's random offset was 5.3 mV sigma against the plan's 3 mV, and three mismatch
+       samples already spread mean VO from 1.187 to 1.217 V.
+     - serious
+     - A current-limiting tail runs the input pair near weak inversion, which raises the
+       preamplifier's gain before the latch from about 3 to about 9, and the pair grew to 2 um by
+       4 um. The latch devices have longer channels. The sigma is 2.44 mV over 30 samples at tt. The
+       comparator and divider draw 5.67 uA, still above the plan's 3 uA, which is listed as open.
+     - comparator_offset_sigma (comparator bench, 30 fixed-seed samples at tt, sigma at most 3 mV).
+   * - L4
+     - The controller's outputs entered the blocks from dac bridges with a fixed 1.2 V high level, also
+       while VO was 0.72 V during start-up, which a controller supplied from VO cannot do.
+     - minor
+     - Each output passes through the kit's sg13g2_buf_1 supplied from VO, the cell that the
+       synthesised controller will end in.
+     - startup_settle, startup_peak and startup_release_level at every corner.
+   * - L5
+     - The XSPICE flip-flop that retimed dec did not cure the timestep stops that it was added for.
+     - minor
+     - Removed. The comparator's SR latch holds dec from one decision to the next strobe, so the
+       controller's rising-edge sample is the same without it.
+     - the whole-pump benches at every corner.
+   * - L6
+     - CI took 44 to 53 minutes against the 30 that it aims at, before any extracted view.
+     - serious
+     - The solver is not where the time goes, and the runs cannot be cut to the plan's lengths,
+       because a search that settles without diving needs about 4.4 us from VBAT at ss, 0.72 V,
+       200 uA. The steady bench runs 6 us and measures its last 1.6 us (two search windows), so the
+       floor is set by the 26 steady runs that the locked rows ask for. The measured wall time is in
+       the README.
+     - CI wall time and CPU seconds per simulated microsecond, recorded in the README.
+   * - L7
+     - Magic's cap_cmim generator draws at most 30 um a side, and the pump's MIM exceeds the kit's
+       recommended maximum for a chip (MIM.gR).
+     - minor
+     - The unit is 30 um square, CFLY is a group of repeated units, and the schematic repeats the same
+       instances.
+     - LVS of the drawn pump cell (signoff/pumpcell.toml). The MIM area is stated in the datasheet,
+       which is not written yet.

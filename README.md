@@ -77,6 +77,16 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test
 
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim CORNER=ss VIEW=extracted` | the same benches with the drawn pump cell from extraction (VIEW=schematic, the default, uses its schematic) |
+| `make layout drc lvs` | builds the pump cell in Magic, checks DRC in Magic and in the kit's KLayout decks (one thread), and LVS in netgen |
+| `make plot` | writes doc/pumpcell_layout.png from the built GDS |
+| `make mismatch` | the steady bench at tt, 0.72 V, 200 uA with 30 fixed-seed mismatch samples (not part of CI) |
+| `make test-measure` | the known-answer tests of the settle-time include and the warning count |
+
 ## Ports
 
 | Port | Direction | Meaning |
@@ -101,47 +111,55 @@ The comparator is strobed with the clock. Its latched low decision (VO/2 below V
 cell within the same slot, and the controller then arms the next cell in the ring, which has shared in
 that slot. The code search counts fires in windows of 16 slots. It holds while the count is 9 to 11,
 steps the code by one once a window outside that band, and steps every slot when the last 8 slots hold
-8 fires (more gain) or at most 2 (less gain). After RST_N the code is 31, the lowest gain, and the
+8 fires (more gain) or at most 2 (less gain), but at most once every three slots, because a new code
+reaches VO four to five slots after it is set. After RST_N the code is 31, the lowest gain, and the
 precharge switch holds VO at VBAT.
 
 | Block | Contents |
 |---|---|
-| pumpcell | CFLY 100 pF, array of 31 units of 1.38 pF (bits of 1, 2, 4, 8 and 16 units), six main switches, five selects, bus reset, well selectors for the two top-plate PMOS switches |
-| pumpdrv | input inverters, state decode, break-before-make gating, tapered drivers from VO and from the two wells |
-| comparator | dynamic preamplifier, StrongARM latch, SR latch, FIRE gate held back 2 ns after the strobe |
-| divider | two 700 kohm rhigh resistors with MIM speed-up capacitors |
+| pumpcell | CFLY of 74 MIM units (100.3 pF), array of 31 units (bits of 1, 2, 4, 8 and 16 units), every unit 30 um square (1.355 pF), six main switches, five selects, bus reset, well selectors for the two top-plate PMOS switches; drawn in Magic, 645.8 um by 324.4 um |
+| pumpdrv | input inverters, state decode, break-before-make gating, tapered drivers from VO and from the two wells, 25 fF MIM on two inner nodes that were kicked below ground |
+| comparator | dynamic preamplifier with a current-limiting tail and a 2 um by 4 um input pair, StrongARM latch, SR latch, FIRE gate held back 2 ns after the strobe |
+| divider | two 1.3 Mohm rhigh resistors with MIM speed-up capacitors |
 | precharge | 240 um PMOS from VBAT to VO, well and gate off-level on VO, pull-down drive from VBAT |
 | decap | 800 pF of MIM on VO |
-| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 16-slot fire count, 8-slot history, code register |
+| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 16-slot fire count, 8-slot history, fast-step hold-off, code register |
 
 ## Simulation set-up
 
-Every analog block is simulated as transistors with estimated wire loads and a bottom-plate load of 1%
-of each MIM capacitor whose bottom plate is on a signal net. A MIM whose bottom plate is on ground (the
-array units, the decap, the divider's lower speed-up capacitor and the reference filter) gets none,
-because that load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator, behind XSPICE
-bridges with 100 ps edges. The bridges drive 0 and 1.2 V into the blocks' input inverters, also while
-VO is lower during start-up. The controller's supply current is not simulated from its gates: a
-72 kohm resistor from VO to ground draws its 20 uW budget at 1.2 V in its place, until the flow reports
-the controller's power. The load is 400 pF of MIM and a resistor of 1.2 V over the load current. The
-benches feed VBAT through 10 ohm and CLK, RST_N and VREF through 1 kohm. The steady bench starts with VO
-precharged to VBAT and the code from reset, and measures from 3 to 5 us.
+The pump cell is simulated from its extracted layout (Magic, capacitance only) in all four slices. The
+other analog blocks are simulated as transistors with estimated wire loads and a bottom-plate load of
+1% of each MIM capacitor whose bottom plate is on a signal net. A MIM whose bottom plate is on ground
+(the decap, the divider's lower speed-up capacitor and the reference filter) gets none, because that
+load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator,
+behind XSPICE bridges with 100 ps edges, and each of its outputs passes through the kit's sg13g2_buf_1
+supplied from VO, so levels and edges follow VO during start-up. The controller's supply current is
+not simulated from its gates: a 72 kohm resistor from VO to ground draws its 20 uW budget at 1.2 V in
+its place, until the flow reports the controller's power. The kit's check of the sg13_lv terminal-pair
+limits (1.6 V) is switched on in every run (spice/device_limits.lib sets SWSOA after the model
+libraries), and the start-up and VBAT ramp benches count its warnings. The load is 400 pF of MIM and a
+resistor of 1.2 V over the load current. The benches feed VBAT through 10 ohm and CLK, RST_N and VREF
+through 1 kohm. The steady bench starts with VO precharged to VBAT and the code from reset, runs 6 us
+and measures from 4.4 us.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf blocks: pumpcell, pumpdrv, comparator, divider, precharge, decap |
+| layout/ | Magic script that draws the pump cell, DRC and LVS scripts, and the script that plots it (doc/pumpcell_layout.png) |
 | spice/ | levels above the leaves: pumpslice, cahrex |
 | rtl/ | controller (cahrex_ctrl) |
 | cosim/ | one-vector wrapper of the controller for d_cosim |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, their shared set-up and settle-time include, and the warning count |
+| tests/ | known-answer cases of the project's own measurements (tests/cases) and planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the open items (pending) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout plot |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice with
-d_cosim, Verilator, xschem and the IHP SG13G2 PDK under PDK_ROOT. `make test` runs `signoff run` on every
-configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+d_cosim, Verilator, xschem, Magic, netgen, KLayout, Python 3 and the IHP SG13G2 PDK under PDK_ROOT. `make test` runs `signoff run` on every
+configuration in signoff/ (cahrex.toml, and pumpcell.toml for the drawn pump cell's DRC, LVS and
+extraction) after the known-answer tests of the project's own measurements. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in signoff/pending, which CI prints.
