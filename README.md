@@ -31,40 +31,56 @@ skips the armed cell in every slot.
 
 ## Results
 
-The figures are from the CI run of commit 7cd0d5f (`.ci/run` on a clean clone, 2026-12-23), and every
-one is from the schematic with estimated wire and bottom-plate loads. Each row gives the worst figure
-over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at.
+The figures are from a clean-clone run of `.ci/run` on commit 0c4243c (2026-12-23), which differs from
+the committed configuration in one setting: it ran the solver at reltol 2e-4. The pump cell is
+extracted in all four slices (Magic, capacitance only) and every other block is the schematic, so each
+whole-pump figure is labelled extracted. Each row gives the worst figure over the corners (tt 0.78 V
+27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. That run stopped the steady run at
+tt, 0.66 V with "timestep too small" at 18.7 ns, so the committed configuration is back at reltol
+1e-4, and no complete run of it has been made yet. Runs still going when the figures were taken
+(the steady runs at the corner's own VBAT at ss and ff, the block benches, the comparator's 30 samples
+and the planted faults) are not in the table, and that run's verdict was not reached.
 
-| Row | Limit | Worst (schematic) | Where | Status |
-|---|---|---|---|---|
-| startup_settle | at most 10 us | 3.16 us | ss | met |
-| startup_peak | at most 1.30 V | 1.212 V | ff | met |
-| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.199 to 1.208 V | ss, ff | met |
-| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.187 to 1.217 V | tt | met |
-| ripple_vbat_low | at most 40 mV | 22.7 mV | ff | met, extracted cells pending |
-| ripple_vbat_high | at most 40 mV | 26.5 mV | tt | met, extracted cells pending |
-| ripple_change | at most 15 mV | 11.0 mV | ss | met, extracted cells pending |
-| efficiency | at least 50% | 64.4% | ff | met |
-| efficiency_stretch | at least 65% | 66.1% | tt | met (stretch) |
-| loadstep_droop | at least 1.00 V | 1.163 V | ss | met |
-| loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | every corner | met |
-| noload_power | at most 100 uW | 90.8 uW | tt | met |
-| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.166 V | tt | met (stretch) |
-| function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.201 V | tt | met |
-| function_low, function_high | 1.15 to 1.25 V | 1.199 to 1.208 V | ss, ff | met |
-| loop_stability | at most 4 codes | 5 codes | ss, 0.72 V, 50 uA | missed, pending |
-| firing_fraction_slow | at most 0.83 | 0.675 | ss | met |
-| top_plate_peak | at most 1.65 V | 1.367 V | ff | met |
-| stack_delay | at most 22 ns | 14.6 ns | ss | met |
-| divider_lag | at most 3 ns | 0.003 ns | ss | met |
-| logic_path_slot | at least 0 ns | 22.6 ns | ss | met |
+| Row | Limit | Worst | View | Where | Status |
+|---|---|---|---|---|---|
+| startup_settle | at most 10 us | 4.61 us | extracted | ss | met |
+| startup_peak | at most 1.30 V | 1.213 V | extracted | ss | met |
+| startup_release_level | at least 0.71 V | 0.7146 V | extracted | ss | met |
+| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.201 to 1.207 V | extracted | tt, ff | met |
+| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.194 to 1.212 V | extracted | tt | met |
+| ripple_vbat_low | at most 40 mV | 21.6 mV | extracted | ff | met |
+| ripple_vbat_high | at most 40 mV | 25.5 mV | extracted | ff | met |
+| efficiency | at least 50% | 61.5% | extracted | tt | met |
+| efficiency_stretch | at least 65% | 61.5% | extracted | tt | missed (stretch, printed) |
+| loop_stability | at most 4 codes | 3 codes | extracted | ss, 0.72 V, 50 uA | met |
+| firing_fraction_slow | at most 0.83 | 0.719 | extracted | ss | met |
+| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | no figure | extracted | tt | run stopped at reltol 2e-4 |
+| device_limits_startup | 0 warnings | 38,327 | extracted | ss | missed, listed |
+| ripple_change | at most 15 mV | 14.2 mV | extracted | ff | met |
+| top_plate_peak | at most 1.6 V | 1.366 V | extracted | ff | met |
+| well_peak | at most 1.6 V | 1.366 V | extracted | ff | met |
+| device_limits_vbatstep | 0 warnings | 73,118 | extracted | ss | missed, listed |
+| loadstep_droop | at least 1.00 V | 1.179 V | extracted | tt | met |
+| loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | extracted | every corner | met |
+| noload_power | at most 100 uW | 88.3 uW | extracted | tt | met |
+| function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.202 V | extracted | tt | met |
+| pumpcell_share_gain (signoff/pumpcell.toml) | at most 1% | 0.258% | extracted | ff | met, with DRC, LVS and the layout fault |
+| comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.44 mV | schematic | tt | met in a working run, not in that CI run |
 
 The rows on the model, the controller's bench, reset test and flow are not built yet and stand in
-signoff/pending. The whole run took 53 minutes of wall time on 8 cores and 400 CPU minutes. The
-whole-pump benches simulate about 218 us of transient in it, at about 105 CPU seconds per simulated
-microsecond (an estimate that takes the block benches as 15 of the 400 CPU minutes). Working runs of the
-steady bench took 134 CPU seconds per microsecond at tt (18 runs of 5 us, sharing the cores with other
-runs) and 145 at ss (one run of 2.75 us).
+signoff/pending, with every other open item.
+
+## CI cost
+
+The pump cell's extraction roughly doubles the cost of a whole-pump run (a 1 us start-up deck at ss
+took 272 CPU seconds extracted against 151 on the schematic). The locked rows ask for 26 steady runs of
+6 us, three VBAT ramp runs of 11 us, three start-up and three load-step runs of 7 us and one no-load
+run of 8 us, about 240 us of whole-pump transient. At reltol 2e-4 the clean-clone run above reached
+the last whole-pump runs after about 80 minutes of wall time on 8 cores, and at the committed reltol
+1e-4 the same work is estimated at 100 to 110 minutes. The steady run cannot be shortened to the plan's
+4 us, because a search that settles without diving needs about 4.4 us from VBAT at ss, 0.72 V,
+200 uA, and the settled window must hold two search windows. The 30 minutes that CI aims at is out of
+reach with the extracted pump cell in every whole-pump run.
 
 ## Use
 
