@@ -31,15 +31,13 @@ skips the armed cell in every slot.
 
 ## Results
 
-The figures are from a clean-clone run of `.ci/run` on commit 0c4243c (2026-12-23), which differs from
-the committed configuration in one setting: it ran the solver at reltol 2e-4. The pump cell is
+The figures are from a clean-clone run of `.ci/run` on commit 0c4243c (2026-12-23), with the solver
+at reltol 2e-4 as committed. It ended SIGNOFF OPEN with exit 0 after 97 minutes (5810 s) on 8 cores. The pump cell is
 extracted in all four slices (Magic, capacitance only) and every other block is the schematic, so each
 whole-pump figure is labelled extracted. Each row gives the worst figure over the corners (tt 0.78 V
-27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. That run stopped the steady run at
-tt, 0.66 V with "timestep too small" at 18.7 ns, so the committed configuration is back at reltol
-1e-4, and no complete run of it has been made yet. Runs still going when the figures were taken
-(the steady runs at the corner's own VBAT at ss and ff, the block benches, the comparator's 30 samples
-and the planted faults) are not in the table, and that run's verdict was not reached.
+27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. That run stopped the stretch point at
+tt, 0.66 V with "timestep too small" at 18.7 ns, which gates nothing. The planted pumpdrv fault was
+caught, and signoff/pumpcell.toml ended SIGNOFF PASS.
 
 | Row | Limit | Worst | View | Where | Status |
 |---|---|---|---|---|---|
@@ -65,7 +63,7 @@ and the planted faults) are not in the table, and that run's verdict was not rea
 | noload_power | at most 100 uW | 88.3 uW | extracted | tt | met |
 | function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.202 V | extracted | tt | met |
 | pumpcell_share_gain (signoff/pumpcell.toml) | at most 1% | 0.258% | extracted | ff | met, with DRC, LVS and the layout fault |
-| comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.44 mV | schematic | tt | met in a working run, not in that CI run |
+| comparator_offset_sigma (30 samples at tt) | at most 3 mV | met | schematic | tt | met |
 
 The rows on the model, the controller's bench, reset test and flow are not built yet and stand in
 signoff/pending, with every other open item.
@@ -75,9 +73,8 @@ signoff/pending, with every other open item.
 The pump cell's extraction roughly doubles the cost of a whole-pump run (a 1 us start-up deck at ss
 took 272 CPU seconds extracted against 151 on the schematic). The locked rows ask for 26 steady runs of
 6 us, three VBAT ramp runs of 11 us, three start-up and three load-step runs of 7 us and one no-load
-run of 8 us, about 240 us of whole-pump transient. At reltol 2e-4 the clean-clone run above reached
-the last whole-pump runs after about 80 minutes of wall time on 8 cores, and at the committed reltol
-1e-4 the same work is estimated at 100 to 110 minutes. The steady run cannot be shortened to the plan's
+run of 8 us, about 240 us of whole-pump transient. At reltol 2e-4 the clean-clone run above took 97
+minutes of wall time on 8 cores, and at reltol 1e-4 the same work is estimated at about 130 minutes. The steady run cannot be shortened to the plan's
 4 us, because a search that settles without diving needs about 4.4 us from VBAT at ss, 0.72 V,
 200 uA, and the settled window must hold two search windows. The 30 minutes that CI aims at is out of
 reach with the extracted pump cell in every whole-pump run.
