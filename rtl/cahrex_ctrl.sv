@@ -111,7 +111,7 @@ module cahrex_ctrl (
   end
 
   // code search
-  // A new code reaches VO four to five slots later, so a fast step waits out three slots after any step.
+  // A new code reaches VO four to five slots later, so fast steps come at most once every three slots.
   // Four slots settle without overshoot but take 6 us to bring the code from 31 to 0 at ss, 0.72 V, 200 uA.
   // Only one step is taken per slot. When the window and the history disagree, less gain (code up) wins.
   logic       window_end;
