@@ -16,9 +16,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 LAYOUT := build/layout/pumpcell.gds
+MERGED := build/extracted/pumpcell_merged.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist cosim layout drc lvs plot sim mismatch test test-measure clean
+.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -43,7 +44,7 @@ $(COSIM): cosim/cahrex_ctrl_cosim.v $(RTL)
 SIM_VIEW_schematic := --schematic
 SIM_VIEW_extracted :=
 
-sim: netlist cosim layout
+sim: netlist cosim layout extract
 ifeq ($(filter schematic extracted,$(VIEW)),)
 	@echo "VIEW=$(VIEW): choose schematic or extracted"; exit 1
 endif
@@ -52,7 +53,7 @@ endif
 	done
 
 # 30 fixed-seed mismatch samples of the steady bench at tt, 0.72 V, 200 uA (not part of CI)
-mismatch: netlist cosim layout
+mismatch: netlist cosim layout extract
 	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=0.72 --at iload=200u \
 	  --out build/signoff/mismatch
 
@@ -60,6 +61,7 @@ mismatch: netlist cosim layout
 test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
 	python3 tests/test_soa_count.py
+	python3 tests/test_merge_fingers.py
 
 # pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
 layout: $(LAYOUT)
@@ -69,6 +71,14 @@ $(LAYOUT): layout/pumpcell.tcl
 	$(MAGIC) layout/pumpcell.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@! grep -qi 'error' $(@D)/magic.log || { cat $(@D)/magic.log; exit 1; }
 	@test -s $@ || { cat $(@D)/magic.log; echo "layout/pumpcell.tcl wrote no $@"; exit 1; }
+
+# the pump cell that the whole-pump benches simulate: Magic's extraction through signoff, with each
+# drawn multi-finger transistor and each set of MIM units merged into one device (layout/merge_fingers.py)
+extract: $(MERGED)
+
+$(MERGED): $(LAYOUT) build/netlist/pumpcell.spice layout/merge_fingers.py
+	signoff extract signoff/pumpcell.toml pumpcell
+	python3 layout/merge_fingers.py build/extracted/pumpcell.spice $@
 
 # Magic's full rules, then the kit's main and maximal KLayout decks on one thread
 drc: layout
@@ -102,7 +112,7 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/pumpcell_layout.png
 
 # what CI runs: every configuration, whole, then the open items
-test: netlist cosim layout test-measure
+test: netlist cosim layout extract test-measure
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \

@@ -77,8 +77,9 @@ Steady window inside the start-up
   slot 39 as eight fires in eight slots continue, steps back up in fast steps to 16 by slot 58 once VO
   has overshot and at most two of eight slots fire, and then moves by window steps to 18 at slot 85
   (4.25 us). From there it holds at 18 with 10 fires in every 16 slots, inside the hold band, up to the
-  end of the run at 8 us. The steady bench now runs 5 us and measures from 3 us, after the fast steps.
-  Its code span still includes the last window steps of the start-up.
+  end of the run at 8 us. The steady bench then ran 5 us and measured from 3 us, after the fast steps,
+  and its code span still included the last window steps of the start-up. Since the hold-off on fast
+  steps it runs 6 us and measures from 4.4 us (entry "Code search diving at the end of the start-up").
 
 Ripple window inside the start-up
   The first VBAT ramp bench measured the 0.72 V ripple from 2 to 3 us. At tt it gave 45.6 mV there,
@@ -491,18 +492,58 @@ Preamplifier outputs above VO
   transient (pump cell extracted), and the comparator bench alone at ss 24,895. Nearly all come from the
   preamplifier: its outputs DIP and DIM reach about 1.76 V while VO is 1.2 V, so the input pair's
   drain-to-bulk voltage and the latch inputs' gate-to-drain voltage pass 1.6 V. The comparator before
-  its resizing also warned on the same bench (1,518 lines, from the nodes XP and XM below ground). The
-  cause of the kick has not been found yet, and the rows device_limits_startup and
-  device_limits_vbatstep are listed as open.
+  its resizing also warned on the same bench (1,518 lines, from the nodes XP and XM below ground).
+
+  A trace of one strobe on the comparator bench at ss (schematic, the bench's deck run outside the
+  repository with the inner nodes saved) shows the cause. While the strobe is low the tail switch is
+  off and TAIL floats at 0.385 V, so the 2 um by 4 um input pair is below threshold. When CK rises, TAIL
+  falls to 0.1 V within 2 ns and the pair's channel forms. The electrons of that channel come partly
+  from the drains, and DIP and DIM, which hold only a few femtofarads and are no longer held by the
+  reset switches, rise from 1.200 V to 1.745 and 1.754 V within 0.5 ns. They then fall as the pair
+  discharges them, and the latch decides about 2 ns after the strobe.
+
+  Holding the reset switches MRP and MRM on until DR, the delayed strobe of the FIRE gate, so that VO
+  supplies the channel's charge, kept DIP and DIM at or below 1.235 V and removed every preamplifier
+  warning (same bench at ss). The decision time grew from 4.11 to 4.60 ns and the core current from 3.01
+  to 3.24 uA. The offset, however, grew: 14 of 30 fixed-seed samples at tt had more than the 10 mV that
+  the bench's ramp covers. With the mismatch of MRP and MRM taken out of two of the worst samples
+  (mm_ok=0), they gave 2.1 and 1.9 mV, so the slow release of those two switches by DR's RC edge set the
+  offset. A sharp release, through one more inverter after DSB, gave 3.4, -2.6, 0.1, 8.4, 0.4, -0.6,
+  3.1 and 2.9 mV on eight samples, against 2.6, 0.9, -0.4, 5.4, 2.1, -1.9, 2.1 and 1.6 mV for the
+  comparator as it is. Larger latch inputs (up to 2 um by 0.5 um) and keeping the latch in reset up to
+  DR did not bring the offset down. The likely reason, not checked by a run, is that the kick lets DIP
+  and DIM fall through about 0.9 V before the latch's PMOS inputs turn on, against 0.35 V from VO, and
+  the gain of an integrating preamplifier in weak inversion grows with that swing. The comparator is
+  kept as it is, and the rows device_limits_startup and device_limits_vbatstep stay listed as open.
 
 Cost of the extracted pump cell
   With the pump cell extracted in all four slices, the whole pump at ss took 261 CPU seconds per
   simulated microsecond in a 6 us steady run (0.72 V, 200 uA, eight runs sharing the cores), against
   136 before on the schematic. The same 1 us start-up deck at ss took 272 s with the extracted cell and
   151 s with the schematic one, 247 s with the comparator before its resizing, and 274 s with the
-  device-limit check on against 272 s without it, so the extracted cell's coupling capacitors carry
-  most of the cost. At reltol 2e-4 the extracted deck took 194 s, and VO at 1 us moved by 0.2 mV
+  device-limit check on against 272 s without it. The entry "Extracted transistors finger by finger"
+  shows that the cost lay in the extracted transistors, not in the coupling capacitors. At reltol 2e-4 the extracted deck took 194 s, and VO at 1 us moved by 0.2 mV
   (0.8935 V against 0.8937 V). A clean-clone CI run at reltol 2e-4 ended SIGNOFF OPEN with exit 0
   in 97 minutes. It stopped one run, the stretch point at tt, VBAT 0.66 V, 200 uA, with "timestep too
   small" at 18.7 ns, which gates nothing. The sign-off runs use reltol 2e-4, because at 1e-4 the same
   work is estimated at about 130 minutes, past the 120 minutes that CI is given.
+
+Extracted transistors finger by finger
+  Magic's extraction of the pump cell holds 70 transistors and 137 MIM instances, where the schematic
+  has 15 transistors (each with ng fingers) and 105 units: every finger is a device of its own, and the
+  32 dummy units stay in with both plates on GND. On the kit's PSP cards one sg13_lv_pmos of 60 um
+  with ng=6 took 85.3 fC of gate charge for a 1.2 V step, and six separate 10 um devices with the same
+  total areas 97.4 fC, 14% more; the drain junction charge of the nmos pair differed by 0.7% (short
+  decks outside the repository, tt). The whole-pump benches therefore simulate the drawn cell through
+  layout/merge_fingers.py, which merges the fingers of each transistor into one device with ng fingers
+  and summed areas, merges each set of MIM units into one instance with m units, drops the dummies and
+  keeps every parasitic capacitor. signoff matches the merged netlist to the schematic (netgen: circuits
+  match uniquely) before it simulates it.
+
+  The steady bench at tt, 0.72 V, 200 uA (6 us, one thread for each run, three runs at once) took
+  1,270 s with Magic's netlist, 839 s with the merged one and 886 s with the schematic pump cell. It
+  gave vo_mean 1.2014, 1.2023 and 1.2019 V, ripple 16.3, 19.4 and 20.7 mV, efficiency 61.49, 60.50 and
+  61.53%, a firing fraction of 0.656, 0.688 and 0.688 and a code span of 0 in each. One fire more or less
+  in the 32-slot window moves the efficiency by about 3%, so the three agree within the window's
+  resolution. The pumpcell bench at tt gave a gain error of 0.216% (merged) against 0.214% (Magic's
+  netlist), a driver charge of 1.566 against 1.497 pC, and gaps within 0.05 ns of each other.

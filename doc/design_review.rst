@@ -107,7 +107,8 @@ run), and the code search was traced at two points. The findings and what covers
        a window at 4.2 us.
      - serious
      - A new code reaches VO four to five slots later, so the controller takes a fast step at most once
-       every four slots (a 2-bit hold-off counter loaded on every step).
+       every three slots (a 2-bit hold-off counter loaded on every step). Four slots settled without
+       undershoot but took 6 us to bring the code to 0 at ss, 0.72 V, 200 uA (design notes).
      - loop_stability at the four points of VBAT and load, every corner. The 15 us trace at ss,
        0.72 V, 50 uA is described in the design notes.
    * - L2
@@ -147,8 +148,9 @@ run), and the code search was traced at two points. The findings and what covers
      - The solver is not where the time goes, and the runs cannot be cut to the plan's lengths,
        because a search that settles without diving needs about 4.4 us from VBAT at ss, 0.72 V,
        200 uA. The steady bench runs 6 us and measures its last 1.6 us (two search windows), so the
-       floor is set by the 26 steady runs that the locked rows ask for. The measured wall time is in
-       the README.
+       floor is set by the 26 steady runs that the locked rows ask for. The drawn pump cell is
+       simulated with the fingers of each transistor merged into one multi-finger device, which took
+       the steady run at tt from 1,270 to 839 CPU seconds. The measured wall time is in the README.
      - CI wall time and CPU seconds per simulated microsecond, recorded in the README.
    * - L7
      - Magic's cap_cmim generator draws at most 30 um a side, and the pump's MIM exceeds the kit's

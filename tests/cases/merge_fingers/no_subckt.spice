@@ -1,0 +1,2 @@
+* pumpcell, extracted by Magic
+Cw0 A GND 1.5e-15

@@ -95,10 +95,11 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sim CORNER=ss VIEW=extracted` | the same benches with the drawn pump cell from extraction (VIEW=schematic, the default, uses its schematic) |
+| `make extract` | extracts the drawn pump cell through signoff and merges its fingers and units (build/extracted/pumpcell_merged.spice) |
 | `make layout drc lvs` | builds the pump cell in Magic, checks DRC in Magic and in the kit's KLayout decks (one thread), and LVS in netgen |
 | `make plot` | writes doc/pumpcell_layout.png from the built GDS |
 | `make mismatch` | the steady bench at tt, 0.72 V, 200 uA with 30 fixed-seed mismatch samples (not part of CI) |
-| `make test-measure` | the known-answer tests of the settle-time include and the warning count |
+| `make test-measure` | the known-answer tests of the settle-time include, the warning count and the finger merger |
 
 ## Ports
 
@@ -140,8 +141,10 @@ precharge switch holds VO at VBAT.
 
 ## Simulation set-up
 
-The pump cell is simulated from its extracted layout (Magic, capacitance only) in all four slices. The
-other analog blocks are simulated as transistors with estimated wire loads and a bottom-plate load of
+The pump cell is simulated from its extracted layout (Magic, capacitance only) in all four slices,
+with the fingers of each drawn transistor merged into one multi-finger device and the MIM units of each
+plate pair into one instance (`make extract`, layout/merge_fingers.py); signoff matches that netlist to
+the schematic before it simulates it. The other analog blocks are simulated as transistors with estimated wire loads and a bottom-plate load of
 1% of each MIM capacitor whose bottom plate is on a signal net. A MIM whose bottom plate is on ground
 (the decap, the divider's lower speed-up capacitor and the reference filter) gets none, because that
 load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator,
@@ -160,7 +163,7 @@ and measures from 4.4 us.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf blocks: pumpcell, pumpdrv, comparator, divider, precharge, decap |
-| layout/ | Magic script that draws the pump cell, DRC and LVS scripts, and the script that plots it (doc/pumpcell_layout.png) |
+| layout/ | Magic script that draws the pump cell, DRC and LVS scripts, the finger merger of its extraction, and the script that plots it (doc/pumpcell_layout.png) |
 | spice/ | levels above the leaves: pumpslice, cahrex |
 | rtl/ | controller (cahrex_ctrl) |
 | cosim/ | one-vector wrapper of the controller for d_cosim |
