@@ -73,7 +73,7 @@ $(LAYOUT): layout/pumpcell.tcl
 	@test -s $@ || { cat $(@D)/magic.log; echo "layout/pumpcell.tcl wrote no $@"; exit 1; }
 
 # the pump cell that the whole-pump benches simulate: Magic's extraction through signoff, with each
-# drawn multi-finger transistor and each set of MIM units merged into one device (layout/merge_fingers.py)
+# drawn multi-finger transistor merged into one device and the dummy units dropped (layout/merge_fingers.py)
 extract: $(MERGED)
 
 $(MERGED): $(LAYOUT) build/netlist/pumpcell.spice layout/merge_fingers.py

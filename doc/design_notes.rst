@@ -526,7 +526,9 @@ Cost of the extracted pump cell
   (0.8935 V against 0.8937 V). A clean-clone CI run at reltol 2e-4 ended SIGNOFF OPEN with exit 0
   in 97 minutes. It stopped one run, the stretch point at tt, VBAT 0.66 V, 200 uA, with "timestep too
   small" at 18.7 ns, which gates nothing. The sign-off runs use reltol 2e-4, because at 1e-4 the same
-  work is estimated at about 130 minutes, past the 120 minutes that CI is given.
+  work is estimated at about 130 minutes, past the 120 minutes that CI is given. With the fingers
+  merged (entry "Extracted transistors finger by finger") the clean-clone run of commit cc2d15a took
+  73 minutes.
 
 Extracted transistors finger by finger
   Magic's extraction of the pump cell holds 70 transistors and 137 MIM instances, where the schematic
@@ -536,14 +538,23 @@ Extracted transistors finger by finger
   total areas 97.4 fC, 14% more; the drain junction charge of the nmos pair differed by 0.7% (short
   decks outside the repository, tt). The whole-pump benches therefore simulate the drawn cell through
   layout/merge_fingers.py, which merges the fingers of each transistor into one device with ng fingers
-  and summed areas, merges each set of MIM units into one instance with m units, drops the dummies and
-  keeps every parasitic capacitor. signoff matches the merged netlist to the schematic (netgen: circuits
-  match uniquely) before it simulates it.
+  and summed areas, drops the dummies and keeps every MIM unit and every parasitic capacitor. signoff
+  matches the merged netlist to the schematic (netgen: circuits match uniquely) before it simulates it.
 
-  The steady bench at tt, 0.72 V, 200 uA (6 us, one thread for each run, three runs at once) took
-  1,270 s with Magic's netlist, 839 s with the merged one and 886 s with the schematic pump cell. It
+  The first merger also joined each set of MIM units into one instance with m units. The steady bench
+  at tt, 0.72 V, 200 uA (6 us, one thread for each run, three runs at once) took 1,270 s with Magic's
+  netlist, 839 s with that merged one and 886 s with the schematic pump cell. It
   gave vo_mean 1.2014, 1.2023 and 1.2019 V, ripple 16.3, 19.4 and 20.7 mV, efficiency 61.49, 60.50 and
   61.53%, a firing fraction of 0.656, 0.688 and 0.688 and a code span of 0 in each. One fire more or less
   in the 32-slot window moves the efficiency by about 3%, so the three agree within the window's
   resolution. The pumpcell bench at tt gave a gain error of 0.216% (merged) against 0.214% (Magic's
   netlist), a driver charge of 1.566 against 1.497 pC, and gaps within 0.05 ns of each other.
+
+  With that netlist, two long runs stopped with "timestep too small": the clean-clone CI run of commit
+  cc2d15a at tt, 0.86 V, 50 uA, mismatch sample 2 (4.608 us), and make mismatch at tt, 0.72 V,
+  200 uA, sample 27 (4.658 us). The Newton iterates before each stop reached kilovolts on a PMOS of the
+  kit's buffer on code bit 4. The same two decks, with the pump cell's units kept as drawn and only the
+  fingers merged, ran to the end (vo_mean 1.1999 and 1.1989 V, ripple 20.9 and 20.0 mV, code span 0),
+  and the first also with Magic's netlist (1.1992 V, 20.8 mV), in 7.0 minutes against 10.7 (four runs
+  at once). Why the joined units stopped them was not found: one instance of m units puts one series
+  resistor of 55 mohm/m and one mismatch draw in place of m of each. The merger now keeps the units.

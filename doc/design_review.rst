@@ -150,7 +150,7 @@ run), and the code search was traced at two points. The findings and what covers
        200 uA. The steady bench runs 6 us and measures its last 1.6 us (two search windows), so the
        floor is set by the 26 steady runs that the locked rows ask for. The drawn pump cell is
        simulated with the fingers of each transistor merged into one multi-finger device, which took
-       the steady run at tt from 1,270 to 839 CPU seconds. The measured wall time is in the README.
+       a steady run at tt, 0.86 V, 50 uA from 10.7 to 7.0 minutes (design notes). The measured wall time is in the README.
      - CI wall time and CPU seconds per simulated microsecond, recorded in the README.
    * - L7
      - Magic's cap_cmim generator draws at most 30 um a side, and the pump's MIM exceeds the kit's

@@ -28,8 +28,8 @@ class MergeFingers(unittest.TestCase):
         self.assertIsNone(out)
 
     def test_known_answer(self):
-        # two fingers of 2 um, the second with drain and source the other way round, two units and a dummy:
-        # w and the areas must add (a factor of 2 shows), each area on its own net (a swap shows)
+        # two fingers of 2 um, the second with drain and source the other way round, two units and a dummy;
+        # w and the areas must add (a factor of 2 shows), each area on its own net (a swap shows), the dummy goes
         done, out = merge((CASES / "two_fingers.spice").read_text())
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(out, (CASES / "two_fingers.expected").read_text())

@@ -31,53 +31,74 @@ skips the armed cell in every slot.
 
 ## Results
 
-The figures are from a clean-clone run of `.ci/run` on commit 0c4243c (2026-12-23), with the solver
-at reltol 2e-4 as committed. It ended SIGNOFF OPEN with exit 0 after 97 minutes (5810 s) on 8 cores. The pump cell is
-extracted in all four slices (Magic, capacitance only) and every other block is the schematic, so each
-whole-pump figure is labelled extracted. Each row gives the worst figure over the corners (tt 0.78 V
-27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. That run stopped the stretch point at
-tt, 0.66 V with "timestep too small" at 18.7 ns, which gates nothing. The planted pumpdrv fault was
-caught, and signoff/pumpcell.toml ended SIGNOFF PASS.
+The figures are from a clean-clone run of `.ci/run` on commit cc2d15a (2026-12-23), with the solver at
+reltol 2e-4. It took 73 minutes (4357 s) on 8 cores and ended SIGNOFF FAIL, because one mismatch
+sample (tt, 0.86 V, 50 uA, sample 2) stopped with "timestep too small" at 4.608 us; every other item
+was met or listed. In that commit the pump cell's netlist joined each set of MIM units into one
+instance; the commit after it keeps the units as drawn, which ran that deck to the end (design notes,
+"Extracted transistors finger by finger"), and has not yet had a complete CI run. The pump cell is
+extracted in all four slices (Magic, capacitance only, fingers merged) and every other block is the
+schematic, so each whole-pump figure is labelled extracted. Each row gives the worst figure over the
+corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. The planted
+pumpdrv fault was caught. signoff/pumpcell.toml was not reached in that run; its last run, in the
+clean-clone run of commit 0c4243c, ended SIGNOFF PASS, and the pump cell has not changed since.
 
 | Row | Limit | Worst | View | Where | Status |
 |---|---|---|---|---|---|
-| startup_settle | at most 10 us | 4.61 us | extracted | ss | met |
+| startup_settle | at most 10 us | 4.66 us | extracted | ss | met |
 | startup_peak | at most 1.30 V | 1.213 V | extracted | ss | met |
 | startup_release_level | at least 0.71 V | 0.7146 V | extracted | ss | met |
-| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.201 to 1.207 V | extracted | tt, ff | met |
-| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.194 to 1.212 V | extracted | tt | met |
-| ripple_vbat_low | at most 40 mV | 21.6 mV | extracted | ff | met |
+| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.202 to 1.207 V | extracted | ff, tt | met |
+| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 11 of 12 runs gave a figure | extracted | tt | one run stopped (above) |
+| ripple_vbat_low | at most 40 mV | 22.3 mV | extracted | ss | met |
 | ripple_vbat_high | at most 40 mV | 25.5 mV | extracted | ff | met |
-| efficiency | at least 50% | 61.5% | extracted | tt | met |
-| efficiency_stretch | at least 65% | 61.5% | extracted | tt | missed (stretch, printed) |
+| efficiency | at least 50% | 60.5% | extracted | tt | met |
+| efficiency_stretch | at least 65% | 60.5% | extracted | tt | missed (stretch, printed) |
 | loop_stability | at most 4 codes | 3 codes | extracted | ss, 0.72 V, 50 uA | met |
 | firing_fraction_slow | at most 0.83 | 0.719 | extracted | ss | met |
-| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | no figure | extracted | tt | run stopped at reltol 2e-4 |
-| device_limits_startup | 0 warnings | 38,327 | extracted | ss | missed, listed |
-| ripple_change | at most 15 mV | 14.2 mV | extracted | ff | met |
-| top_plate_peak | at most 1.6 V | 1.366 V | extracted | ff | met |
-| well_peak | at most 1.6 V | 1.366 V | extracted | ff | met |
-| device_limits_vbatstep | 0 warnings | 73,118 | extracted | ss | missed, listed |
-| loadstep_droop | at least 1.00 V | 1.179 V | extracted | tt | met |
+| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.135 V | extracted | tt | missed (stretch, printed) |
+| device_limits_startup | 0 warnings | 36,951 | extracted | ss | missed, listed |
+| ripple_change | at most 15 mV | 12.0 mV | extracted | ff | met |
+| top_plate_peak | at most 1.6 V | 1.368 V | extracted | ff | met |
+| well_peak | at most 1.6 V | 1.368 V | extracted | ff | met |
+| device_limits_vbatstep | 0 warnings | 75,494 | extracted | ss | missed, listed |
+| loadstep_droop | at least 1.00 V | 1.178 V | extracted | tt | met |
 | loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | extracted | every corner | met |
-| noload_power | at most 100 uW | 88.3 uW | extracted | tt | met |
+| noload_power | at most 100 uW | 82.0 uW | extracted | tt | met |
 | function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.202 V | extracted | tt | met |
-| pumpcell_share_gain (signoff/pumpcell.toml) | at most 1% | 0.258% | extracted | ff | met, with DRC, LVS and the layout fault |
-| comparator_offset_sigma (30 samples at tt) | at most 3 mV | met | schematic | tt | met |
+| pumpcell_gain (pumpcell bench) | at most 1% | 0.471% | extracted | ss | met |
+| comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.47 mV | schematic | tt | met |
+| pumpcell_share_gain (signoff/pumpcell.toml, run of 0c4243c) | at most 1% | 0.258% | extracted | ff | met, with DRC, LVS and the layout fault |
 
 The rows on the model, the controller's bench, reset test and flow are not built yet and stand in
 signoff/pending, with every other open item.
 
+### Mismatch, 30 samples
+
+`make mismatch` ran once on commit cc2d15a (2026-12-23, 70 minutes on 8 cores): the steady bench at tt,
+VBAT 0.72 V, 200 uA, 30 fixed-seed mismatch samples, pump cell extracted (fingers and MIM units merged, as in that commit) and the other
+blocks schematic. 29 samples ran to the end. Sample 27 stopped with "timestep too small" at 4.658 us
+(reltol 2e-4) and gave no figure. Over the other 29:
+
+| Figure | Least | Greatest | Mean | Sigma |
+|---|---|---|---|---|
+| mean VO | 1.1924 V (sample 5) | 1.2150 V (sample 9) | 1.2023 V | 6.4 mV |
+| ripple | 16.4 mV (sample 18) | 20.7 mV (sample 29) | 19.2 mV | 1.2 mV |
+| efficiency | 59.3% (sample 5) | 64.3% (sample 24) | 61.5% | 1.6 pp |
+| settled code span | 0 | 2 (sample 9) | | |
+
+Every one of the 29 is inside 1.15 to 1.25 V, 40 mV of ripple, 50% efficiency and 4 codes of span.
+
 ## CI cost
 
-The pump cell's extraction roughly doubles the cost of a whole-pump run (a 1 us start-up deck at ss
-took 272 CPU seconds extracted against 151 on the schematic). The locked rows ask for 26 steady runs of
-6 us, three VBAT ramp runs of 11 us, three start-up and three load-step runs of 7 us and one no-load
-run of 8 us, about 240 us of whole-pump transient. At reltol 2e-4 the clean-clone run above took 97
-minutes of wall time on 8 cores, and at reltol 1e-4 the same work is estimated at about 130 minutes. The steady run cannot be shortened to the plan's
-4 us, because a search that settles without diving needs about 4.4 us from VBAT at ss, 0.72 V,
-200 uA, and the settled window must hold two search windows. The 30 minutes that CI aims at is out of
-reach with the extracted pump cell in every whole-pump run.
+The locked rows ask for 28 steady runs of 6 us (12 of them mismatch samples), three VBAT ramp runs of
+11 us, three start-up and three load-step runs of 7 us and one no-load run of 8 us, about 250 us of
+whole-pump transient. With Magic's netlist of the pump cell, whose every finger is a transistor of its
+own, the clean-clone run of commit 0c4243c took 97 minutes on 8 cores. With the fingers merged
+(commit cc2d15a) it took 73 minutes (4357 s); the VBAT ramp at ss, which started 37 minutes into
+the run, ended last. The 30 minutes that CI aims at stays out of reach: the steady run cannot be
+shortened to the plan's 4 us, because a search that settles without diving needs about 4.4 us from
+VBAT at ss, 0.72 V, 200 uA, and the settled window must hold two search windows.
 
 ## Use
 
@@ -95,7 +116,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sim CORNER=ss VIEW=extracted` | the same benches with the drawn pump cell from extraction (VIEW=schematic, the default, uses its schematic) |
-| `make extract` | extracts the drawn pump cell through signoff and merges its fingers and units (build/extracted/pumpcell_merged.spice) |
+| `make extract` | extracts the drawn pump cell through signoff and merges its transistors' fingers (build/extracted/pumpcell_merged.spice) |
 | `make layout drc lvs` | builds the pump cell in Magic, checks DRC in Magic and in the kit's KLayout decks (one thread), and LVS in netgen |
 | `make plot` | writes doc/pumpcell_layout.png from the built GDS |
 | `make mismatch` | the steady bench at tt, 0.72 V, 200 uA with 30 fixed-seed mismatch samples (not part of CI) |
@@ -142,9 +163,9 @@ precharge switch holds VO at VBAT.
 ## Simulation set-up
 
 The pump cell is simulated from its extracted layout (Magic, capacitance only) in all four slices,
-with the fingers of each drawn transistor merged into one multi-finger device and the MIM units of each
-plate pair into one instance (`make extract`, layout/merge_fingers.py); signoff matches that netlist to
-the schematic before it simulates it. The other analog blocks are simulated as transistors with estimated wire loads and a bottom-plate load of
+with the fingers of each drawn transistor merged into one multi-finger device, as the schematic has
+them (`make extract`, layout/merge_fingers.py); signoff matches that netlist to the schematic before
+it simulates it. The other analog blocks are simulated as transistors with estimated wire loads and a bottom-plate load of
 1% of each MIM capacitor whose bottom plate is on a signal net. A MIM whose bottom plate is on ground
 (the decap, the divider's lower speed-up capacitor and the reference filter) gets none, because that
 load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator,
