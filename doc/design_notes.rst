@@ -558,3 +558,6 @@ Extracted transistors finger by finger
   and the first also with Magic's netlist (1.1992 V, 20.8 mV), in 7.0 minutes against 10.7 (four runs
   at once). Why the joined units stopped them was not found: one instance of m units puts one series
   resistor of 55 mohm/m and one mismatch draw in place of m of each. The merger now keeps the units.
+  With it, the steady bench at tt at the four points of VBAT and load, nominal and with the three
+  fixed-seed mismatch samples that CI runs (16 runs, 24 minutes on 8 cores, commit 2e59670), ran every
+  run to the end, with mean VO from 1.1932 to 1.2112 V over the samples and a code span of at most 2.
