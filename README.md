@@ -38,9 +38,8 @@ was met or listed. In that commit the pump cell's netlist joined each set of MIM
 instance; the commit after it keeps the units as drawn, which ran that deck to the end (design notes,
 "Extracted transistors finger by finger"), as it did every steady run at tt that CI makes (16 runs,
 nominal and mismatch, mean VO 1.1932 to 1.2112 V over the samples), but has not yet had a complete CI
-run. The pump cell is
-extracted in all four slices (Magic, capacitance only, fingers merged) and every other block is the
-schematic, so each whole-pump figure is labelled extracted. Each row gives the worst figure over the
+run. The pump cell is extracted in all four slices (Magic, capacitance only, fingers merged) and every
+other block is the schematic, so each whole-pump figure is labelled extracted. Each row gives the worst figure over the
 corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. The planted
 pumpdrv fault was caught. signoff/pumpcell.toml was not reached in that run; its last run, in the
 clean-clone run of commit 0c4243c, ended SIGNOFF PASS, and the pump cell has not changed since.
