@@ -561,3 +561,7 @@ Extracted transistors finger by finger
   With it, the steady bench at tt at the four points of VBAT and load, nominal and with the three
   fixed-seed mismatch samples that CI runs (16 runs, 24 minutes on 8 cores, commit 2e59670), ran every
   run to the end, with mean VO from 1.1932 to 1.2112 V over the samples and a code span of at most 2.
+  The start-up, load-step, no-load and VBAT ramp benches at their corners (10 runs, commit 09a6e80) ran
+  to the end too: start-up settles by 4.66 us with a peak of 1.213 V, the load step's lowest VO is
+  1.178 V, the no-load input power is 82.0 uW, the ripple change is at most 12.0 mV and the top-plate
+  peak 1.368 V.
