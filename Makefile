@@ -18,8 +18,10 @@ KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 LAYOUT := build/layout/pumpcell.gds
 MERGED := build/extracted/pumpcell_merged.spice
 PYTHON_EXE ?= python3
+# debian's python3-matplotlib serves the system python, which need not be the python3 first on PATH
+DATASHEET_PYTHON ?= /usr/bin/python3
 
-.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch test test-measure clean
+.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch datasheet test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -62,6 +64,7 @@ test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
 	python3 tests/test_soa_count.py
 	python3 tests/test_merge_fingers.py
+	$(DATASHEET_PYTHON) tests/test_datasheet.py
 
 # pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
 layout: $(LAYOUT)
@@ -110,6 +113,17 @@ lvs: layout netlist
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/pumpcell_layout.png
+
+# doc/datasheet.rst and its plots from the last sign-off run and the model sweep; RUN names the run
+# that made the figures, and MODEL_RUN the sweep's run where that was another
+ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifeq ($(strip $(RUN)),)
+$(error make datasheet RUN="clean-clone CI run of commit abc1234" must name the run that made the figures)
+endif
+endif
+
+datasheet: layout extract
+	$(DATASHEET_PYTHON) doc/datasheet.py --run '$(RUN)' $(if $(strip $(MODEL_RUN)),--model-run '$(MODEL_RUN)')
 
 # what CI runs: every configuration, whole, then the open items
 test: netlist cosim layout extract test-measure

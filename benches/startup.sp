@@ -13,6 +13,7 @@ rload vo 0 6k
 .control
 save v(vo) v(vbat) v(xdut.pre_n)
 tran 50n 7u
+wrdata startup_vo.txt v(vo) v(vbat)
 
 * settling time counts from the start of the VBAT step, at 0
 meas tran vo_release find v(vo) at=1.1u
