@@ -115,15 +115,18 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/pumpcell_layout.png
 
 # doc/datasheet.rst and its plots from the last sign-off run and the model sweep; RUN names the run
-# that made the figures, and MODEL_RUN the sweep's run where that was another
+# that made the sign-off figures and MODEL_RUN the one that made the sweep
 ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
 ifeq ($(strip $(RUN)),)
-$(error make datasheet RUN="clean-clone CI run of commit abc1234" must name the run that made the figures)
+$(error make datasheet RUN="clean-clone CI run of commit abc1234" MODEL_RUN="..." must name the runs that made the figures)
+endif
+ifeq ($(strip $(MODEL_RUN)),)
+$(error make datasheet MODEL_RUN="make model-sweep on commit abc1234" must name the run that made the model sweep)
 endif
 endif
 
 datasheet: layout extract
-	$(DATASHEET_PYTHON) doc/datasheet.py --run '$(RUN)' $(if $(strip $(MODEL_RUN)),--model-run '$(MODEL_RUN)')
+	$(DATASHEET_PYTHON) doc/datasheet.py --run '$(RUN)' --model-run '$(MODEL_RUN)'
 
 # what CI runs: every configuration, whole, then the open items
 test: netlist cosim layout extract test-measure

@@ -750,7 +750,7 @@ def fill(template, fields):
 
 
 def build_fields(arguments, specs, corners, table, values, sweep):
-    fields = {"run": arguments.run, "model_run": arguments.model_run or arguments.run,
+    fields = {"run": arguments.run, "model_run": arguments.model_run,
               "corners": corners_table(corners),
               "whole_pump": characteristics_table(WHOLE_PUMP, specs, table, values),
               "blocks": characteristics_table(BLOCKS, specs, table, values),
@@ -814,14 +814,14 @@ def read_startup(spec_folder, values):
 def main():
     parser = argparse.ArgumentParser(description="Write doc/datasheet.rst and its plots from the sign-off run and the model sweep.")
     parser.add_argument("--run", required=True, help="the run that made the sign-off figures")
-    parser.add_argument("--model-run", help="the run that made the model sweep (default: --run)")
+    parser.add_argument("--model-run", required=True, help="the run that made the model sweep")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--spec", type=Path, help="signoff's spec folder (default: BUILD/signoff/cahrex/spec)")
     parser.add_argument("--sweep", type=Path, help="the model sweep (default: BUILD/model-sweep)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
-    if not arguments.run.strip():
-        sys.exit("datasheet: the run that made the figures must be named")
+    if not arguments.run.strip() or not arguments.model_run.strip():
+        sys.exit("datasheet: the runs that made the sign-off figures and the model sweep must be named")
     try:
         import matplotlib  # noqa: F401
     except ImportError:
@@ -853,7 +853,9 @@ def main():
         (scratch / "datasheet.rst").write_text(first + text)
         for name in PLOTS + ("datasheet.rst",):
             shutil.copyfile(scratch / name, arguments.out / name)
-    print(f"datasheet: wrote {arguments.out / 'datasheet.rst'} and {len(PLOTS)} plots")
+    print(f"datasheet: wrote {arguments.out / 'datasheet.rst'}")
+    for name in PLOTS:
+        print(f"datasheet: wrote {arguments.out / name}, {(arguments.out / name).stat().st_size / 1000:.0f} kB")
 
 
 if __name__ == "__main__":
