@@ -746,7 +746,8 @@ def fill(template, fields):
     unknown = sorted(set(re.findall(r"@([a-z_0-9:]+)@", template)) - set(fields))
     if unknown:
         raise InputError(f"the template asks for {', '.join(unknown)}, which the generator does not make")
-    return re.sub(r"@([a-z_0-9:]+)@", lambda match: fields[match.group(1)], template)
+    text = re.sub(r"@([a-z_0-9:]+)@", lambda match: fields[match.group(1)], template)
+    return re.sub(r"\n{3,}", "\n\n", text)
 
 
 def build_fields(arguments, specs, corners, table, values, sweep):
