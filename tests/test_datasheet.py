@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Known-answer tests of doc/datasheet.py, which picks and computes the datasheet's figures."""
 import shutil
 import subprocess
 import sys
