@@ -260,7 +260,8 @@ def check_run(specs, table, values):
         where, value = worst(spec, points)
         if not same_figure(value, row["worst"]):
             raise InputError(f"row {name}: values.csv gives a worst of {value}, table.md {row['worst']}")
-        if where != row["where"]:
+        # equal figures may be listed in either order
+        if row["where"] not in [point for point, other in points if other == value]:
             raise InputError(f"row {name}: values.csv has its worst at {where}, table.md at {row['where']}")
 
 

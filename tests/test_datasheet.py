@@ -130,6 +130,13 @@ class SignoffFiles(unittest.TestCase):
         with self.assertRaises(InputError):
             self.read(self.table_text.replace("| 25.5 | mV | ff", "| 25.5 | mV | ss"))
 
+    def test_equal_worst_at_either_point(self):
+        values = self.values_text.replace("ripple,ss,18.7", "ripple,ss,25.5")
+        table, _ = self.read(self.table_text.replace("| 25.5 | mV | ff", "| 25.5 | mV | ss"), values)
+        self.assertEqual(table["ripple"]["where"], "ss")
+        table, _ = self.read(self.table_text, values)
+        self.assertEqual(table["ripple"]["where"], "ff")
+
     def test_unknown_status(self):
         with self.assertRaises(InputError):
             self.read(self.table_text.replace("met on the schematic |", "passed |"))
