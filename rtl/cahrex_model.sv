@@ -18,7 +18,8 @@ module cahrex_model #(
   parameter real r_divider            = 2.6e6,
   parameter real r_controller         = 72.0e3,
   parameter real decision_delay       = 3.0e-9,
-  parameter real stack_delay          = 10.0e-9
+  parameter real stack_delay          = 10.0e-9,
+  parameter real stack_time           = 22.0e-9
 ) (
   input  logic       clk,
   input  logic       pre_n,
@@ -54,8 +55,9 @@ module cahrex_model #(
   logic comparator_running;
 
   initial begin
-    if (decision_delay <= 0.0 || decision_delay >= stack_delay || stack_delay >= NOMINAL_SLOT / 2.0)
-      $fatal(1, "cahrex_model: decision_delay %g s and stack_delay %g s out of order", decision_delay, stack_delay);
+    if (decision_delay <= 0.0 || decision_delay >= stack_delay || stack_delay + stack_time >= NOMINAL_SLOT - 1.0e-9)
+      $fatal(1, "cahrex_model: decision_delay %g s, stack_delay %g s and stack_time %g s do not fit a slot",
+             decision_delay, stack_delay, stack_time);
 
     for (int i = 0; i < CELLS; i++) begin
       v_fly[i] = 0.0;
@@ -124,6 +126,7 @@ module cahrex_model #(
   endfunction
 
   // one slot of the four cells
+  // The stack lasts as long as FIRE, which falls with the strobe, and not to the end of the slot.
   // Every loop that draws from VBAT in the slot sees the source resistor times the number of such
   // loops, as if their currents were equal, because the cells share the 10 ohm source.
   task automatic run_cells(logic [3:0] armed, logic [3:0] sharing, logic [3:0] resetting,
@@ -134,7 +137,6 @@ module cahrex_model #(
     real c_series;
     real c_shared;
     real v_shared;
-    real stack_time;
 
     loops = fire ? 1 : 0;
     for (int i = 0; i < CELLS; i++)
@@ -144,7 +146,6 @@ module cahrex_model #(
       if (armed[i] && fire) begin
         // stack
         c_series = c_fly * c_out / (c_fly + c_out);
-        stack_time = slot - stack_delay;
         tau = (r_stack + loops * r_source) * c_series;
         q = c_series * (vcell + v_fly[i] - vo_state) * (1.0 - $exp(-stack_time / tau));
         v_fly[i] -= q / c_fly;
@@ -153,7 +154,7 @@ module cahrex_model #(
 
         // drivers from VO
         vo_state -= driver_charge(selected) / c_out;
-        transfer = 2.0 * tau;
+        transfer = (2.0 * tau < stack_time) ? 2.0 * tau : stack_time;
       end else if (sharing[i]) begin
         // share with the selected bits
         c_shared = c_fly;
@@ -218,7 +219,6 @@ module cahrex_model #(
     precharging = !pre_n;
 
     if (transfer > 0.0) begin
-      if (transfer > slot - stack_delay - 1.0e-9) transfer = slot - stack_delay - 1.0e-9;
       #(transfer * 1.0e9);
       now = $realtime * 1.0e-9;
       vo_state = output_after(vo_state, now - t_output);

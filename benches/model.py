@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import model_runs
+
+POINTS = [(0.72, 50e-6), (0.72, 200e-6), (0.86, 50e-6), (0.86, 200e-6)]
+RUN_US = 131.0
+SETTLED_US = (30.0, 130.0)
+
+# parameters as printed, in the units of the block benches
+PRINTED = [
+    ("c_fly_pf", "c_fly", 1.0e12),
+    ("c_unit_pf", "c_unit", 1.0e12),
+    ("c_out_pf", "c_out", 1.0e12),
+    ("r_charge_ohm", "r_charge", 1.0),
+    ("r_stack_ohm", "r_stack", 1.0),
+    ("bottom_ratio_pct", "bottom_ratio", 100.0),
+    ("driver_charge_code0_pc", "driver_charge_code0", 1.0e12),
+    ("driver_charge_code31_pc", "driver_charge_code31", 1.0e12),
+    ("offset_mv", "offset", 1.0e3),
+    ("comparator_current_ua", "comparator_current", 1.0e6),
+    ("fire_charge_fc", "fire_charge", 1.0e15),
+    ("r_divider_mohm", "r_divider", 1.0e-6),
+    ("r_controller_kohm", "r_controller", 1.0e-3),
+    ("decision_delay_ns", "decision_delay", 1.0e9),
+    ("stack_delay_ns", "stack_delay", 1.0e9),
+    ("stack_time_ns", "stack_time", 1.0e9),
+]
+
+
+def point_name(vcell, iload):
+    return f"{vcell:.2f}".replace(".", "v") + f"_{iload * 1e6:.0f}u"
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise model_runs.RunError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
+
+
+def main():
+    folder, header, netlist, vdd = environment()
+    values = model_runs.block_parameters(folder, header, netlist, float(vdd))
+    model_runs.write_parameters(values, Path(folder) / "parameters.csv")
+    for printed, name, scale in PRINTED:
+        print(f"{printed} = {values[name] * scale:.6g}")
+
+    program = model_runs.compile_model(folder, values)
+    for vcell, iload in POINTS:
+        name = point_name(vcell, iload)
+        slots = model_runs.run_model(program, folder, name, vcell, iload, RUN_US)
+        print(f"vo_mean_{name} = {model_runs.mean_vo(slots, *SETTLED_US):.6f}")
+        print(f"code_span_{name} = {model_runs.code_span(slots, *SETTLED_US):.0f}")
+        print(f"ripple_mv_{name} = {model_runs.ripple_mv(slots, *SETTLED_US):.3f}")
+        print(f"efficiency_pct_{name} = {model_runs.efficiency_pct(slots, *SETTLED_US):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model_runs.RunError, OSError, ValueError) as problem:
+        sys.exit(f"model: {problem}")
