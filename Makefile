@@ -19,7 +19,7 @@ LAYOUT := build/layout/pumpcell.gds
 MERGED := build/extracted/pumpcell_merged.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch test test-measure clean
+.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch model-sweep test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -57,11 +57,16 @@ mismatch: netlist cosim layout extract
 	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=0.72 --at iload=200u \
 	  --out build/signoff/mismatch
 
+# the model at tt, ss and ff with the parameters of each corner's block runs (not part of CI)
+model-sweep: netlist cosim layout extract
+	python3 benches/model_sweep.py
+
 # known-answer tests of the project's own measurements
 test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
 	python3 tests/test_soa_count.py
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_model_runs.py
 
 # pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
 layout: $(LAYOUT)

@@ -8,8 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|measure .* failed|no such vector",
-                     re.I)
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|\bfailed!?\s*$|no such vector", re.I)
 SLOT = 50.0e-9
 SOURCE_OHM = 10.0
 REFERENCE_V = 0.6
@@ -84,7 +83,14 @@ def run_deck(name, template, folder, header, netlist, expected):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise RunError(f"{name}: ngspice exited with {result.returncode}")
-    found = figures(log)
+    return checked_figures(name, log, expected)
+
+
+def checked_figures(name, log, expected):
+    try:
+        found = figures(log)
+    except RunError as problem:
+        raise RunError(f"{name}: {problem}")
     missing = [key for key in expected if key not in found]
     if missing:
         raise RunError(f"{name}: no figure {', '.join(missing)}")
@@ -150,9 +156,9 @@ def parameters_from_blocks(pump, comparator, flying_units, vcell, controller):
         raise RunError(f"array unit of {c_unit:.4g} F")
 
     # charge loop over the reset slot
+    if not pump["vfly_reset"] < pump["vfly_charged"] < vcell:
+        raise RunError(f"charge loop from {pump['vfly_reset']:.4g} to {pump['vfly_charged']:.4g} V towards {vcell} V")
     settled = (vcell - pump["vfly_charged"]) / (vcell - pump["vfly_reset"])
-    if not 0.0 < settled < 1.0:
-        raise RunError(f"charge loop left {settled:.4g} of its step")
     r_charge = SLOT / (-math.log(settled)) / c_fly - SOURCE_OHM
 
     # stack loop over the bench's FIRE pulse, with VO held by the bench
@@ -199,14 +205,16 @@ def parameters_from_blocks(pump, comparator, flying_units, vcell, controller):
     return values
 
 
+PUMP_FIGURES = ["unit_pf", "out_pf", "driver0_pc", "driver31_pc", "bottom_pc", "vfly_stack", "vo_stack", "vfly_reset",
+                "vo_reset", "vfly_charged", "fire_to_mid_ns", "fire_width_ns", "vfly_mid", "vo_mid"]
+COMPARATOR_FIGURES = ["offset_mv", "low_ua", "high_ua", "decision_ns", "fire_width_ns", "divider_ua"]
+
+
 def block_parameters(folder, header, netlist, vcell):
     folder = Path(folder)
-    pump = run_deck("pumpcell", ROOT / "benches" / "model_pumpcell.sp", folder, header, netlist,
-                    ["unit_pf", "out_pf", "driver0_pc", "driver31_pc", "bottom_pc", "vfly_stack", "vo_stack",
-                     "vfly_reset", "vo_reset", "vfly_charged", "fire_to_mid_ns", "fire_width_ns", "vfly_mid",
-                     "vo_mid"])
+    pump = run_deck("pumpcell", ROOT / "benches" / "model_pumpcell.sp", folder, header, netlist, PUMP_FIGURES)
     comparator = run_deck("comparator", ROOT / "benches" / "model_comparator.sp", folder, header, netlist,
-                          ["offset_mv", "low_ua", "high_ua", "decision_ns", "fire_width_ns", "divider_ua"])
+                          COMPARATOR_FIGURES)
     flying = pump_units(Path(netlist).read_text())
     return parameters_from_blocks(pump, comparator, flying, vcell, controller_ohm())
 
@@ -329,3 +337,10 @@ def efficiency_pct(slots, start_us, end_us):
     if not drawn > 0.0:
         raise RunError(f"no energy drawn from the cell between {start_us} and {end_us} us")
     return 100.0 * delivered / drawn
+
+
+def efficiency_difference(model_pct, transistor_pct):
+    for name, value in (("model", model_pct), ("transistor", transistor_pct)):
+        if not (math.isfinite(value) and 0.0 < value <= 100.0):
+            raise RunError(f"{name} efficiency of {value} %")
+    return abs(model_pct - transistor_pct)
