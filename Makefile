@@ -10,7 +10,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/cosim/cahrex_ctrl_cosim.so
-RTL := $(wildcard rtl/*.sv)
+# the model is for Icarus only, so Verilator gets the controller alone
+RTL := rtl/cahrex_ctrl.sv
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
