@@ -8,7 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|\bfailed!?\s*$|no such vector", re.I)
+# gmin stepping may fail before source stepping finds the operating point, which is no stop
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|no such vector|source stepping failed",
+                     re.I)
 SLOT = 50.0e-9
 SOURCE_OHM = 10.0
 REFERENCE_V = 0.6
@@ -50,7 +52,7 @@ class RunError(Exception):
 
 def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {kit / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -100,8 +100,12 @@ def sweep(corner):
 
 
 def main():
+    corners = sys.argv[1:] or CORNERS
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        sys.exit(f"model sweep: no corner {', '.join(unknown)}")
     failed = []
-    for corner in CORNERS:
+    for corner in corners:
         try:
             sweep(corner)
         except (model_runs.RunError, OSError, ValueError) as problem:

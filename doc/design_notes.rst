@@ -565,3 +565,70 @@ Extracted transistors finger by finger
   to the end too: start-up settles by 4.66 us with a peak of 1.213 V, the load step's lowest VO is
   1.178 V, the no-load input power is 82.0 uW, the ripple change is at most 12.0 mV and the top-plate
   peak 1.368 V.
+
+Real-number model
+-----------------
+
+The model (rtl/cahrex_model.sv) advances the four cells once a slot with the charge equations of
+charge, share, stack and reset, and moves VO between slots with its loads. Its parameters come from
+two short decks run at the corner by the model bench, the pump cell with its driver
+(benches/model_pumpcell.sp) and the comparator with its divider (benches/model_comparator.sp). The
+capacitances are measured at the corner, CFLY is the array unit times the 74 flying units counted in
+the pump cell's netlist, and the controller's supply stands in as the 72 kohm resistor of the
+whole-pump netlist. The precharge switch keeps the module's default of 12 ohm, because it acts only
+before the controller runs.
+
+The parameters below are from the block runs of ``make model-sweep`` (pump cell extracted, other
+blocks schematic, VBAT at the corner's value).
+
+=============================== ====== ====== ======
+Parameter                       tt     ss     ff
+=============================== ====== ====== ======
+CFLY (pF)                       100.5  110.8  90.6
+array unit (pF)                 1.358  1.497  1.225
+capacitance on VO (pF)          1202   1324   1083
+charge loop switches (ohm)      116    196    85
+stack loop switches (ohm)       83     140    60
+bottom-plate charge per fire    1.87%  1.84%  1.89%
+driver charge, code 0 (pC)      1.57   1.48   1.73
+driver charge, code 31 (pC)     1.88   1.79   2.07
+comparator offset (mV)          -0.05  -0.05  -0.05
+comparator current (uA)         2.84   2.60   3.19
+FIRE charge per low decision    230 fC 250 fC 210 fC
+divider (Mohm)                  2.72   3.62   1.85
+strobe to FIRE (ns)             2.97   4.12   2.51
+strobe to stack (ns)            3.93   5.53   3.07
+stack time (ns)                 22.6   21.6   23.0
+=============================== ====== ====== ======
+
+With these, the model with the controller RTL holds a mean VO of 1.1987 to 1.2064 V and a code span
+of 0 over 30 to 130 us at VBAT 0.72 and 0.86 V and 50 and 200 uA at every corner (model bench). The
+agreement bench at tt, VBAT 0.78 V and 200 uA gives 42.80% on the model against 43.98% on the
+transistors (pump cell extracted), a difference of 1.19 pp.
+
+Stack cut short by FIRE
+  The first fit of the stack loop took the transfer to run to the end of the slot. In the pump cell
+  run at tt the drive decayed with a time constant of 8.6 ns over the 10 ns after the middle of the
+  transfer, but 34.5 mV of its 359 mV was still left at the end of the slot, which over the 40 ns
+  from the middle gives 23.5 ns. The stack gate in pumpdrv is ARM and FIRE, and FIRE falls with the
+  strobe, so the transfer stops about 25 ns after the clock edge. The stack loop is now fitted over
+  the bench's FIRE pulse (r_stack 83 ohm at tt), and the model stacks for the FIRE pulse of the
+  comparator run.
+
+Controller library built with the model
+  The first ``make model-sweep`` rebuilt build/cosim, and Verilator, given every file in rtl/, stopped
+  on the delays of the model (NEEDTIMINGOPT) and left no controller library. The cosimulation is now
+  built from rtl/cahrex_ctrl.sv alone.
+
+Operating point by source stepping at ss
+  The first model sweep stopped at ss, because the pump cell run printed "Dynamic gmin stepping
+  failed" and the model bench took that line for a stopped run. ngspice had gone on to find the
+  operating point by source stepping, and the transient ran to its end. Only a failed source stepping
+  now stops the bench, and a known-answer case holds the recovered log.
+
+Comparator slip outside the offset search
+  The first slip tried, MIM with a channel length of 0.4 um, moved the trip out of the coarse ramp of
+  VO from 1.0 to 1.4 V. The comparator deck, run alone at tt on the patched netlist, gave no figure,
+  so the model bench would stop, which is no catch. The slip kept in tests/faults/comparator_input_finger.patch enters MIM
+  as one finger of 1 um. Its comparator run at tt gives an offset of -50.5 mV, and the model's mean VO
+  falls to 1.099 to 1.108 V at the four points (model bench at tt, on a patched copy).

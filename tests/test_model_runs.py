@@ -87,6 +87,9 @@ class BlockParameters(unittest.TestCase):
         with self.assertRaises(model_runs.RunError):
             comparator("comparator_stopped.log")
 
+    def test_operating_point_by_source_stepping(self):
+        self.assertEqual(comparator("comparator_source_stepping.log")["offset_mv"], 5.0)
+
     def test_failed_measure(self):
         with self.assertRaises(model_runs.RunError):
             comparator("comparator_failed_measure.log")
