@@ -53,16 +53,12 @@ let unit_pf = qunit*1e12
 let out_pf = (qdecap + qload)*1e12
 print unit_pf out_pf
 
-* charge per fire and driver charge in the seventh cycle of each code
-meas tran qout0 integ i(vsense) from=1200n to=1400n
+* driver charge in the seventh cycle of each code
 meas tran qdrv0 integ i(vdrv) from=1200n to=1400n
-meas tran qout31 integ i(vsense) from=2600n to=2800n
 meas tran qdrv31 integ i(vdrv) from=2600n to=2800n
-let fire0_pc = -qout0*1e12
 let driver0_pc = -qdrv0*1e12
-let fire31_pc = -qout31*1e12
 let driver31_pc = -qdrv31*1e12
-print fire0_pc driver0_pc fire31_pc driver31_pc
+print driver0_pc driver31_pc
 
 * charge from VBAT in the stack slot, less what reaches VO, is the bottom plate's and the wells'
 meas tran qcell_stack integ i(vcellsense) from=1200n to=1250n
@@ -92,11 +88,5 @@ meas tran vo_mid find v(vo) at=$&tmid
 let fire_to_mid_ns = (tmid - tfire)*1e9
 let fire_width_ns = (tfall - tfire)*1e9
 print fire_to_mid_ns fire_width_ns vfly_mid vo_mid
-
-* shared level at code 31
-meas tran vtop31 find v(xcell.top) at=2800n
-meas tran vbat31 find v(vbat) at=2800n
-let gain31 = vtop31/vbat31
-print gain31
 .endc
 .end
