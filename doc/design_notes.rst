@@ -623,8 +623,10 @@ Controller library built with the model
 Operating point by source stepping at ss
   The first model sweep stopped at ss, because the pump cell run printed "Dynamic gmin stepping
   failed" and the model bench took that line for a stopped run. ngspice had gone on to find the
-  operating point by source stepping, and the transient ran to its end. Only a failed source stepping
-  now stops the bench, and a known-answer case holds the recovered log.
+  operating point by source stepping, and the transient ran to its end. The first agreement run at
+  ss stopped on the same message, which there shared a line with a device-limit warning of the
+  operating point, after its steady run had ended normally (efficiency 44.82%). Only a failed source
+  stepping now stops either bench, and a known-answer case holds the recovered log.
 
 Comparator slip outside the offset search
   The first slip tried, MIM with a channel length of 0.4 um, moved the trip out of the coarse ramp of
