@@ -211,9 +211,10 @@ module cahrex_model #(
 
     comparator_running = strobed;
     if (strobed && !dec) vo_state -= fire_charge / c_out;
-    strobed <= 1'b0;
 
-    fire = |arm && !dec;
+    // FIRE only follows a strobe, while dec itself holds its last decision
+    fire = strobed && |arm && !dec;
+    strobed <= 1'b0;
     transfer = 0.0;
     run_cells(arm, shr, rst, code, fire);
     precharging = !pre_n;
