@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-# gmin stepping may fail before source stepping finds the operating point, which is no stop
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|no such vector|source stepping failed",
-                     re.I)
+# A failed gmin or source stepping is no stop, because ngspice then tries the next method and, when
+# the transient operating point fails too, prints an error line.
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|no such vector", re.I)
 SLOT = 50.0e-9
 SOURCE_OHM = 10.0
 REFERENCE_V = 0.6

@@ -625,8 +625,11 @@ Operating point by source stepping at ss
   failed" and the model bench took that line for a stopped run. ngspice had gone on to find the
   operating point by source stepping, and the transient ran to its end. The first agreement run at
   ss stopped on the same message, which there shared a line with a device-limit warning of the
-  operating point, after its steady run had ended normally (efficiency 44.82%). Only a failed source
-  stepping now stops either bench, and a known-answer case holds the recovered log.
+  operating point, after its steady run had ended normally (efficiency 44.82%). The second stopped
+  on "source stepping failed", after which ngspice found the operating point by a transient and again
+  ran the deck to its end. A failed stepping is now no stop, because ngspice prints an error line when
+  its last method, the transient operating point, fails too. Known-answer cases hold both recovered
+  logs and a failed one.
 
 Comparator slip outside the offset search
   The first slip tried, MIM with a channel length of 0.4 um, moved the trip out of the coarse ramp of

@@ -90,6 +90,13 @@ class BlockParameters(unittest.TestCase):
     def test_operating_point_by_source_stepping(self):
         self.assertEqual(comparator("comparator_source_stepping.log")["offset_mv"], 5.0)
 
+    def test_operating_point_by_transient(self):
+        self.assertEqual(comparator("comparator_transient_op.log")["offset_mv"], 5.0)
+
+    def test_operating_point_not_found(self):
+        with self.assertRaises(model_runs.RunError):
+            comparator("comparator_no_op.log")
+
     def test_failed_measure(self):
         with self.assertRaises(model_runs.RunError):
             comparator("comparator_failed_measure.log")
