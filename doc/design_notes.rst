@@ -603,8 +603,16 @@ stack time (ns)                 22.6   21.6   23.0
 
 With these, the model with the controller RTL holds a mean VO of 1.1987 to 1.2064 V and a code span
 of 0 over 30 to 130 us at VBAT 0.72 and 0.86 V and 50 and 200 uA at every corner (model bench). The
-agreement bench at tt, VBAT 0.78 V and 200 uA gives 42.80% on the model against 43.98% on the
-transistors (pump cell extracted), a difference of 1.19 pp.
+agreement bench at VBAT 0.78 V and 200 uA compares the efficiency over the steady deck's window of 4.4
+to 6 us, model against transistors with the pump cell extracted.
+
+====== ========== =========== ==========
+Corner Model      Transistors Difference
+====== ========== =========== ==========
+tt     42.80%     43.98%      1.19 pp
+ss     43.15%     44.82%      1.67 pp
+ff     45.36%     43.87%      1.49 pp
+====== ========== =========== ==========
 
 Stack cut short by FIRE
   The first fit of the stack loop took the transfer to run to the end of the slot. In the pump cell
