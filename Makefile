@@ -10,7 +10,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/cosim/cahrex_ctrl_cosim.so
-RTL := $(wildcard rtl/*.sv)
+# the model is for Icarus only, so Verilator gets the controller alone
+RTL := rtl/cahrex_ctrl.sv
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -21,7 +22,7 @@ PYTHON_EXE ?= python3
 # debian's python3-matplotlib serves the system python, which need not be the python3 first on PATH
 DATASHEET_PYTHON ?= /usr/bin/python3
 
-.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch datasheet test test-measure clean
+.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch model-sweep datasheet test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -59,11 +60,16 @@ mismatch: netlist cosim layout extract
 	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=0.72 --at iload=200u \
 	  --out build/signoff/mismatch
 
+# the model at tt, ss and ff with the parameters of each corner's block runs (not part of CI)
+model-sweep: netlist cosim layout extract
+	python3 benches/model_sweep.py
+
 # known-answer tests of the project's own measurements
 test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
 	python3 tests/test_soa_count.py
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_model_runs.py
 	$(DATASHEET_PYTHON) tests/test_datasheet.py
 
 # pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
