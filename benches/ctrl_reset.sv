@@ -1,0 +1,70 @@
+`timescale 1ns/1ps
+
+module ctrl_reset;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       dec = 1'bx;
+  logic [3:0] arm;
+  logic [3:0] shr;
+  logic [3:0] rst;
+  logic [4:0] code;
+  logic       strobe;
+  logic       pre_n;
+
+  cahrex_ctrl dut (.*);
+
+  always #25 clk = ~clk;
+
+  // comparator decisions
+  // The comparator's latch holds no known level until its first strobe, so dec stays unknown until then.
+  logic [7:0] lfsr = 8'hb5;
+
+  always @(posedge strobe) begin
+    #3;
+    dec  = lfsr[0];
+    lfsr = {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
+  end
+
+  // unknown output bits, counted every nanosecond while checking
+  logic checking = 1'b0;
+  int   unknowns = 0;
+
+  always #1 begin
+    if (checking) begin
+      foreach (arm[i])  unknowns += $isunknown(arm[i]);
+      foreach (shr[i])  unknowns += $isunknown(shr[i]);
+      foreach (rst[i])  unknowns += $isunknown(rst[i]);
+      foreach (code[i]) unknowns += $isunknown(code[i]);
+      unknowns += $isunknown(strobe) + $isunknown(pre_n);
+    end
+  end
+
+  initial begin
+    // power-up with every flip-flop unknown
+    #1;
+    if (!$isunknown(code) || !$isunknown(pre_n) || !$isunknown(arm)) begin
+      $display("error: outputs known at power-up (code %b pre_n %b arm %b), so the flip-flops did not start unknown", code, pre_n, arm);
+      $fatal(1);
+    end
+    #136;
+
+    // first reset, asserted and released while clk is high
+    rst_n = 1'b0;
+    #0.5 checking = 1'b1;
+    #(3 * 50 + 4.5);
+    rst_n = 1'b1;
+
+    // run, then reset again while clk is low
+    #(200 * 50 + 28);
+    rst_n = 1'b0;
+    #(2 * 50 + 12);
+    rst_n = 1'b1;
+    #(200 * 50);
+
+    checking = 1'b0;
+    $display("unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule
