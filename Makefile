@@ -10,7 +10,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/cosim/cahrex_ctrl_cosim.so
-RTL := $(wildcard rtl/*.sv)
+RTL := rtl/cahrex_ctrl.sv
+MODEL := rtl/cahrex_model.sv
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -19,7 +20,7 @@ LAYOUT := build/layout/pumpcell.gds
 MERGED := build/extracted/pumpcell_merged.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch test test-measure clean
+.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch logic test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -57,11 +58,24 @@ mismatch: netlist cosim layout extract
 	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=0.72 --at iload=200u \
 	  --out build/signoff/mismatch
 
+# controller: the bench around the model and the reset test in Icarus, then the stock OpenROAD flow
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/ctrl_bench.vvp $(RTL) $(MODEL) benches/ctrl_bench.sv
+	vvp -n build/logic/ctrl_bench.vvp | tee build/logic/ctrl_bench.log
+	@grep -q '^failures = 0$$' build/logic/ctrl_bench.log || { echo "ctrl_bench failed"; exit 1; }
+	iverilog -g2012 -o build/logic/ctrl_reset.vvp $(RTL) benches/ctrl_reset.sv
+	vvp -n build/logic/ctrl_reset.vvp | tee build/logic/ctrl_reset.log
+	@grep -q '^unknowns = 0$$' build/logic/ctrl_reset.log || { echo "ctrl_reset failed"; exit 1; }
+	rm -rf build/logic/flow
+	SIGNOFF_DIR=$(CURDIR)/build/logic/flow sh flow/ctrl_flow.sh
+
 # known-answer tests of the project's own measurements
 test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
 	python3 tests/test_soa_count.py
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_flow_report.py
 
 # pump cell layout; Magic exits 0 after a Tcl error, so the log and the GDS are checked
 layout: $(LAYOUT)
