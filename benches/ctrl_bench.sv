@@ -138,7 +138,8 @@ module ctrl_point #(
     .r_divider            (2.6e6),
     .r_controller         (20.1e3),
     .decision_delay       (3.0e-9),
-    .stack_delay          (10.0e-9)
+    .stack_delay          (10.0e-9),
+    .stack_time           (22.0e-9)
   ) model (.*);
 
   ctrl_checker #(.NAME(NAME)) check (.*);

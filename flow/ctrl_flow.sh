@@ -17,12 +17,15 @@ fi
 cp "$work/logs/ihp-sg13g2/cahrex_ctrl/base/5_2_route.json" "$work/route.json"
 
 # switching activity from the routed netlist at the search's set point
+# The kit's specify blocks are left out because Icarus does not take their ifnone edge paths, so the
+# netlist runs without delays and its activity counts no glitches.
 iverilog -g2012 -gno-specify -o "$work/activity.vvp" "$platform/verilog/sg13g2_stdcell.v" \
-  "$results/6_final.v" flow/activity.sv > "$work/activity.log" 2>&1
-(cd "$work" && vvp -n activity.vvp >> activity.log 2>&1)
-test -s "$work/activity.vcd"
+  "$results/6_final.v" flow/activity.sv > "$work/activity.log" 2>&1 \
+  || { tail -20 "$work/activity.log"; echo "ctrl_flow: the activity run did not compile" >&2; exit 1; }
+(cd "$work" && vvp -n activity.vvp >> activity.log 2>&1) && test -s "$work/activity.vcd" \
+  || { tail -20 "$work/activity.log"; echo "ctrl_flow: the activity run wrote no VCD" >&2; exit 1; }
 
-# one corner a session; the typical one reads the activity and reports power
+# timing at both ends, and power at the typical corner
 sta() {
   PROJECT_ROOT="$root" RESULTS_DIR="$results" STA_CORNER=$1 STA_LIBERTY="$platform/lib/$2" \
   STA_ACTIVITY=${3:-} STA_SCOPE=activity/dut \

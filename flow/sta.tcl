@@ -1,14 +1,13 @@
-# one corner a session, so no clock latency mixes slow and fast
 set results $::env(RESULTS_DIR)
-set corner $::env(STA_CORNER)
 
+# one corner a session, so that no clock latency mixes slow and fast
 read_db $results/6_final.odb
 read_liberty $::env(STA_LIBERTY)
 read_sdc $::env(PROJECT_ROOT)/flow/cahrex_ctrl.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
-puts "corner $corner"
+puts "corner $::env(STA_CORNER)"
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
