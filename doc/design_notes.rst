@@ -565,3 +565,41 @@ Extracted transistors finger by finger
   to the end too: start-up settles by 4.66 us with a peak of 1.213 V, the load step's lowest VO is
   1.178 V, the no-load input power is 82.0 uW, the ripple change is at most 12.0 mV and the top-plate
   peak 1.368 V.
+
+Controller logic
+----------------
+
+The figures in this section come from the controller's RTL in Icarus (ctrl_reset, ctrl_bench) and
+from the kit's stock OpenROAD flow (ctrl_flow), whose routed netlist is timed one corner at a time with
+its extracted wires and a 5% derate. The flow gives no routing violation and setup and hold slacks of
+7.285 and 0.366 ns at the slow corner and 8.562 and 0.096 ns at the fast one.
+
+Controller power above budget
+  The routed controller draws 71.7 uW from VO at 20 MHz (ctrl_flow, the kit's typical Liberty at
+  1.2 V and 25 C), against the plan's 20 uW. The activity comes from an Icarus run of the routed netlist
+  in which five of every eight slots fire, so the code holds as in steady regulation. The 30 flip-flops
+  take 44.5 uW, the clock tree 15.7 uW and the other cells 11.4 uW. By the kit's Liberty each
+  sg13g2_dfrbpq_1 takes about 53 fJ at its clock pin in every cycle, or 1.06 uW at 20 MHz with its data
+  held, against the 36 fJ of the plan, so the flip-flops alone pass the budget. The resistor that
+  stands in for the controller on VO is now 20.1 kohm, (1.2 V)^2 over 71.7 uW, in place of 72 kohm.
+  With it the noload bench at tt gives 266.7 uW of input power, against 82.0 uW with 72 kohm and the
+  specification's 100 uW. The steady bench at tt, VBAT 0.72 V and 200 uA gives an efficiency of 51.6%
+  (60.5% with 72 kohm), a firing fraction of 0.781 and a mean VO of 1.2016 V. Both runs have the pump
+  cell extracted and the other blocks schematic, one run each. The rows ctrl_power and noload_power
+  stay listed until the controller's power is cut, which needs fewer flip-flops on the 20 MHz clock
+  or gated clocks. Neither has been designed. The output buffers that the flow adds take 1.25 uW of
+  the 71.7 uW, so the whole-pump decks, which simulate those buffers as transistors, count them twice.
+
+Critical path after the hold-off
+  The ctrl_path bench copied a 14-gate path from armed_q into code[4], taken from a netlist that was
+  synthesised before the fast-step hold-off was added. It now copies the slow-corner critical register
+  path of the routed netlist, 8 gates from history_q[3] through the history's fire count and the
+  fast-step compare into code[2], with each net's other gate inputs and its extracted wire capacitance.
+  The path takes 14.0, 5.5 and 2.7 ns at ss, tt and ff, which leaves 35.1, 43.7 and 46.5 ns of the slot
+  (kit cells as transistors, one run each).
+
+Planted controller fault
+  The planted slip (tests/faults/ctrl_window_short.patch) decodes the end of the search window at slot
+  14 while the fire count still clears at slot 15, so each window decision sees 15 slots of fires. On a
+  scratch copy with the model of commit 8a2c21e, ctrl_bench reported 415 failures, from the window and
+  fast-step checks at all four operating points and in the directed run.

@@ -17,8 +17,9 @@ xs2 VBAT VO GND ARM2 SHR2 RST2 FIRE C0 C1 C2 C3 C4 pumpslice
 xs3 VBAT VO GND ARM3 SHR3 RST3 FIRE C0 C1 C2 C3 C4 pumpslice
 
 * controller supply stand-in
-* (1.2 V)^2 / 20 uW: the controller's power budget drawn from VO until the flow reports its power
-rcontroller VO GND 72k
+* The controller's gates are not simulated, so (1.2 V)^2 over the flow's power at the typical corner
+* (71.7 uW, ctrl_flow) draws their mean current from VO.
+rcontroller VO GND 20.1k
 
 * controller, co-simulated from its RTL
 aadc [CLK RST_N DEC] [dclk drst_n ddec] controller_adc
