@@ -584,10 +584,12 @@ Controller power above budget
   stands in for the controller on VO is now 20.1 kohm, (1.2 V)^2 over 71.7 uW, in place of 72 kohm.
   With it the noload bench at tt gives 266.7 uW of input power, against 82.0 uW with 72 kohm and the
   specification's 100 uW. The steady bench at tt, VBAT 0.72 V and 200 uA gives an efficiency of 51.6%
-  (60.5% with 72 kohm), a firing fraction of 0.781 and a mean VO of 1.2016 V. Both runs have the pump
-  cell extracted and the other blocks schematic, one run each. The rows ctrl_power and noload_power
-  stay listed until the controller's power is cut, which needs fewer flip-flops on the 20 MHz clock
-  or gated clocks. Neither has been designed. The output buffers that the flow adds take 1.25 uW of
+  (60.5% with 72 kohm), a firing fraction of 0.781 and a mean VO of 1.2016 V. At ss, at the same point,
+  it gives 47.9% against the specification's 50%, a ripple of 48.0 mV against 40 mV and a firing
+  fraction of 0.906 against 0.83, with a mean VO of 1.1951 V and a code span of 2. Every run has the
+  pump cell extracted and the other blocks schematic, one run each. The rows ctrl_power, noload_power,
+  efficiency, ripple_vbat_low and firing_fraction_slow stay listed until the controller's power is
+  cut, which needs fewer flip-flops on the 20 MHz clock or gated clocks. Neither has been designed. The output buffers that the flow adds take 1.25 uW of
   the 71.7 uW, so the whole-pump decks, which simulate those buffers as transistors, count them twice.
 
 Critical path after the hold-off
