@@ -22,6 +22,10 @@ export PLACE_DENSITY = 0.55
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The clock tree is built from the smallest buffer only, to save power at 20 MHz. Its slews stay within
+# the Liberty limits.
+export CTS_BUF_LIST = sg13g2_buf_1
+
 # The platform's tracks miss the cell grid, so they are laid on the cells' own pitches.
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl

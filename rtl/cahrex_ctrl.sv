@@ -1,3 +1,25 @@
+module cahrex_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+  // The kit's latch-based gate is kept in synthesis, so the flow times its enable with the Liberty's
+  // clock-gating checks. Simulators run the same latch and AND.
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 latch_gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched = enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
+
 module cahrex_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -10,11 +32,29 @@ module cahrex_ctrl (
   output logic       pre_n
 );
 
+  // clock gates
+  // Registers that hold in most slots take a gated clock. The hold gate opens until the ring is armed and
+  // while the search steps or waits out its hold-off. The fire gate opens on a fire and at a window end.
+  // Each half of the history is clocked only in the four slots of each eight that write it.
+  logic hold_clk;
+  logic fire_clk;
+  logic early_clk;
+  logic late_clk;
+  logic hold_enable;
+  logic fire_enable;
+  logic early_enable;
+  logic late_enable;
+
+  cahrex_clock_gate hold_gate  (.clk, .enable(hold_enable),  .gated_clk(hold_clk));
+  cahrex_clock_gate fire_gate  (.clk, .enable(fire_enable),  .gated_clk(fire_clk));
+  cahrex_clock_gate early_gate (.clk, .enable(early_enable), .gated_clk(early_clk));
+  cahrex_clock_gate late_gate  (.clk, .enable(late_enable),  .gated_clk(late_clk));
+
   // reset synchroniser
   logic [1:0] sync_q;
   logic       run_n;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge hold_clk or negedge rst_n) begin
     if (!rst_n) sync_q <= 2'b00;
     else        sync_q <= {sync_q[0], 1'b1};
   end
@@ -44,16 +84,19 @@ module cahrex_ctrl (
 
   assign fire = armed_q & ~dec;
 
+  always_ff @(posedge hold_clk or negedge run_n) begin
+    if (!run_n) armed_q <= 1'b0;
+    else        armed_q <= run_q;
+  end
+
   always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
-      armed_q <= 1'b0;
-      gray_q  <= 2'b00;
-      fired_q <= 1'b0;
-    end else begin
-      armed_q <= run_q;
-      fired_q <= fire;
-      if (fire) gray_q <= {gray_q[0], ~gray_q[1]};
-    end
+    if (!run_n) fired_q <= 1'b0;
+    else        fired_q <= fire;
+  end
+
+  always_ff @(posedge fire_clk or negedge run_n) begin
+    if (!run_n)    gray_q <= 2'b00;
+    else if (fire) gray_q <= {gray_q[0], ~gray_q[1]};
   end
 
   logic [1:0] index;
@@ -83,6 +126,8 @@ module cahrex_ctrl (
   end
 
   // decision history and window
+  logic [3:0] early_history_q;
+  logic [3:0] late_history_q;
   logic [7:0] history_q;
   logic [3:0] slot_q;
   logic [3:0] count_q;
@@ -97,13 +142,27 @@ module cahrex_ctrl (
   end
 
   always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
-      history_q <= 8'd0;
-      slot_q    <= 4'd0;
-      count_q   <= 4'd0;
-    end else if (armed_q) begin
-      history_q <= {history_q[6:0], fire};
-      slot_q    <= slot_q + 4'd1;
+    if (!run_n)       slot_q <= 4'd0;
+    else if (armed_q) slot_q <= slot_q + 4'd1;
+  end
+
+  // The history is written in place at the slot's own position, so only one of its bits can change in a
+  // slot. Only the count of its fires is used, which does not depend on the order.
+  always_ff @(posedge early_clk or negedge run_n) begin
+    if (!run_n) early_history_q <= 4'd0;
+    else        early_history_q[slot_q[1:0]] <= fire;
+  end
+
+  always_ff @(posedge late_clk or negedge run_n) begin
+    if (!run_n) late_history_q <= 4'd0;
+    else        late_history_q[slot_q[1:0]] <= fire;
+  end
+
+  assign history_q = {late_history_q, early_history_q};
+
+  always_ff @(posedge fire_clk or negedge run_n) begin
+    if (!run_n) count_q <= 4'd0;
+    else if (armed_q) begin
       if (slot_q == 4'd15) count_q <= 4'd0;
       // the count saturates at 15, which is above the band in any case
       else                 count_q <= (total > 5'd15) ? 4'd15 : total[3:0];
@@ -125,16 +184,22 @@ module cahrex_ctrl (
   assign step_up    = armed_q & ((window_end & (total < 5'd9)) | (fast_ready & (history_fires <= 4'd2)));
   assign step_down  = armed_q & ((window_end & (total > 5'd11)) | (fast_ready & (history_fires == 4'd8)));
 
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge hold_clk or negedge run_n) begin
     if (!run_n)                         code <= 5'd31;
     else if (step_up && code != 5'd31)  code <= code + 5'd1;
     else if (!step_up && step_down && code != 5'd0) code <= code - 5'd1;
   end
 
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge hold_clk or negedge run_n) begin
     if (!run_n)                      holdoff_q <= 2'd0;
     else if (step_up || step_down)   holdoff_q <= 2'd2;
     else if (armed_q && !fast_ready) holdoff_q <= holdoff_q - 2'd1;
   end
+
+  // gate enables
+  assign hold_enable  = !armed_q || step_up || step_down || !fast_ready;
+  assign fire_enable  = fire || window_end;
+  assign early_enable = armed_q && !slot_q[2];
+  assign late_enable  = armed_q && slot_q[2];
 
 endmodule
