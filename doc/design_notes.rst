@@ -572,25 +572,75 @@ Controller logic
 The figures in this section come from the controller's RTL in Icarus (ctrl_reset, ctrl_bench) and
 from the kit's stock OpenROAD flow (ctrl_flow), whose routed netlist is timed one corner at a time with
 its extracted wires and a 5% derate. The flow gives no routing violation and setup and hold slacks of
-7.285 and 0.366 ns at the slow corner and 8.562 and 0.096 ns at the fast one.
+7.189 and 0.362 ns at the slow corner and 8.539 and 0.093 ns at the fast one.
 
 Controller power above budget
-  The routed controller draws 71.7 uW from VO at 20 MHz (ctrl_flow, the kit's typical Liberty at
-  1.2 V and 25 C), against the plan's 20 uW. The activity comes from an Icarus run of the routed netlist
-  in which five of every eight slots fire, so the code holds as in steady regulation. The 30 flip-flops
-  take 44.5 uW, the clock tree 15.7 uW and the other cells 11.4 uW. By the kit's Liberty each
-  sg13g2_dfrbpq_1 takes about 53 fJ at its clock pin in every cycle, or 1.06 uW at 20 MHz with its data
-  held, against the 36 fJ of the plan, so the flip-flops alone pass the budget. The resistor that
-  stands in for the controller on VO is now 20.1 kohm, (1.2 V)^2 over 71.7 uW, in place of 72 kohm.
-  With it the noload bench at tt gives 266.7 uW of input power, against 82.0 uW with 72 kohm and the
-  specification's 100 uW. The steady bench at tt, VBAT 0.72 V and 200 uA gives an efficiency of 51.6%
-  (60.5% with 72 kohm), a firing fraction of 0.781 and a mean VO of 1.2016 V. At ss, at the same point,
-  it gives 47.9% against the specification's 50%, a ripple of 48.0 mV against 40 mV and a firing
-  fraction of 0.906 against 0.83, with a mean VO of 1.1951 V and a code span of 2. Every run has the
-  pump cell extracted and the other blocks schematic, one run each. The rows ctrl_power, noload_power,
-  efficiency, ripple_vbat_low and firing_fraction_slow stay listed until the controller's power is
-  cut, which needs fewer flip-flops on the 20 MHz clock or gated clocks. Neither has been designed. The output buffers that the flow adds take 1.25 uW of
-  the 71.7 uW, so the whole-pump decks, which simulate those buffers as transistors, count them twice.
+  The routed controller first drew 71.7 uW from VO at 20 MHz (ctrl_flow, the kit's typical Liberty at
+  1.2 V and 25 C), against the plan's 20 uW, and 75.3 uW once its activity run was mended (Activity run
+  with three fires in eight). By the kit's Liberty each sg13g2_dfrbpq_1 takes about 53 fJ at its clock
+  pin in every cycle, or 1.06 uW at 20 MHz with its data held, against the 36 fJ of the plan, so the 30
+  flip-flops alone pass the budget. With the stand-in resistor at 20.1 kohm, (1.2 V)^2 over 71.7 uW,
+  the noload bench at tt gave 266.7 uW of input power against the specification's 100 uW. The steady
+  bench at ss, VBAT 0.72 V and 200 uA gave an efficiency of 47.9% against 50%, a ripple of 48.0 mV
+  against 40 mV and a firing fraction of 0.906 against 0.83 (pump cell extracted, other blocks
+  schematic, one run each).
+
+  Three ways of cutting the power without changing what the controller does were tried in turn: clock
+  gates, fewer register changes in each slot, and a lighter clock tree. Each change was checked with
+  ctrl_bench (no failure), ctrl_reset (no unknown) and a scratch Icarus run that compared every output
+  with the RTL of commit 341c18b each nanosecond over 22.7 ms of random decisions and 20 resets, with
+  no difference. The figures below come from ctrl_flow with five fires in every eight slots, in the
+  order in which the changes were made. Every run has no routing violation and 30 flip-flops, and the
+  slacks are setup and hold.
+
+  ============================================  ==========  ============  ============  ===========
+  Change                                        Power (uW)  Slow (ns)     Fast (ns)     Clock gates
+  ============================================  ==========  ============  ============  ===========
+  none                                          75.3        7.285, 0.366  8.562, 0.096  0
+  hold and fire gates                           66.7        7.294, 0.378  8.579, 0.100  2
+  half-window sum in place of the fire count    67.8        7.312, 0.389  8.590, 0.104  3
+  gates, clock tree of buf_1 and buf_2          60.9        7.355, 0.386  8.607, 0.104  2
+  gates, history written in place, same tree    49.5        7.228, 0.392  8.554, 0.104  2
+  the above with a clock tree of buf_1 only     46.7        7.183, 0.401  8.536, 0.109  2
+  the above with the history's halves gated     44.8        7.189, 0.362  8.539, 0.093  4
+  ============================================  ==========  ============  ============  ===========
+
+  The hold gate clocks the synchroniser, the armed flag, the code and the hold-off. It opens until the
+  ring is armed and while the search steps or waits out its hold-off. The fire gate clocks the ring and
+  the fire count, and opens on a fire and at a window end. Every gate is the kit's sg13g2_lgcp_1, which
+  OpenSTA times with the Liberty's clock-gating checks. The two gates cut the flip-flops from 45.7 to
+  32.1 uW, but the clock tree rose from 15.7 to 21.7 uW, because each gated clock has its own tree of
+  sg13g2_buf_4 and the flow adds 9 delay buffers to balance the ungated registers against the gates.
+  A further gate, open once the ring is armed, on the registers that change in every slot gave 51.3 uW
+  in place of 49.5 uW, with 11 delay buffers in place of 10, so it was not kept. Without the fire gate the
+  buf_1 tree gives 46.7 uW as with it. The fire gate is kept, because it stays shut in more slots at
+  lighter loads, where fewer cells fire. The power at those loads has not been run.
+
+  The first attempt at fewer register changes formed the window's count from a 4-bit sum of its first
+  eight slots, kept at slot 7 on a third gate, and the history's last seven slots. Every window decision
+  is the same, but the adders that it needs in every slot raised the other cells from 12.8 to 18.8 uW,
+  so it was dropped. The second writes the 8-slot history in place at the slot counter's low three bits
+  instead of shifting it, which toggled most of its bits in every slot. Only the count of its fires is
+  used, and that does not depend on the order. Each half of the history then takes its own gate, open
+  in the four slots of each eight that write it.
+
+  The clock tree was first built from sg13g2_buf_1 and sg13g2_buf_2 (CTS_BUF_LIST). Adding
+  -delay_buffer_derate 0 to the tree's options left the same 11 delay buffers and 60.9 uW, so it was
+  not kept. A
+  tree of sg13g2_buf_1 alone gives the final 44.8 uW, with the flip-flops at 21.6 uW, the clock tree at
+  15.4 uW (4.4 uW of it in the 14 delay buffers) and the other cells at 7.8 uW. The resistor that stands
+  in for the controller on VO is now 32.1 kohm, (1.2 V)^2 over 44.8 uW, and the whole-pump rows have not
+  been rerun with it. The output buffers that the flow adds take 1.70 uW of the 44.8 uW, so the
+  whole-pump decks, which simulate those buffers as transistors, count them twice.
+
+Activity run with three fires in eight
+  The flow's activity run drove dec from a pattern with five ones in eight slots, and a high dec skips,
+  so only three slots in eight fired. Each window then held 6 fires, and the code sat at 31 and asked
+  for a step up at every window end. The power of 71.7 uW and the first figures of the changes above
+  came from that run. The pattern now holds three ones, and the run fails unless the ring steps 1250
+  times in the 2000 slots that it records and the code holds. With the same routed netlists the power
+  rose from 71.7 to 75.3 uW before the changes and from 44.6 to 46.7 uW after the change to a tree of
+  sg13g2_buf_1.
 
 Critical path after the hold-off
   The ctrl_path bench copied a 14-gate path from armed_q into code[4], taken from a netlist that was
