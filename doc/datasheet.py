@@ -39,6 +39,8 @@ BENCH_VIEWS = {
     "comparator_lowvo": "schematic",
     "divider": "schematic",
     "ctrl_path": "schematic",
+    "soa_check": "schematic",
+    "ctrl_smoke": "RTL",
     "agreement": "model and extracted",
     "ctrl_bench": "model",
     "ctrl_reset": "RTL",

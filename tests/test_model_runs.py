@@ -118,7 +118,11 @@ class Netlists(unittest.TestCase):
             model_runs.pump_units("* nothing\n.end\n")
 
     def test_controller_resistor(self):
-        self.assertEqual(model_runs.controller_ohm(), 72.0e3)
+        self.assertEqual(model_runs.controller_ohm(CASES / "controller_32k1.sp"), 32.1e3)
+
+    def test_controller_resistor_missing(self):
+        with self.assertRaises(model_runs.RunError):
+            model_runs.controller_ohm(CASES / "controller_missing.sp")
 
 
 class SlotFigures(unittest.TestCase):

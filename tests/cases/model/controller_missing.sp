@@ -1,0 +1,2 @@
+* controller supply stand-in
+rload VO GND 32.1k
