@@ -706,12 +706,20 @@ Controller power above budget
 
   The clock tree was first built from sg13g2_buf_1 and sg13g2_buf_2 (CTS_BUF_LIST). Adding
   -delay_buffer_derate 0 to the tree's options left the same 11 delay buffers and 60.9 uW, so it was
-  not kept. A
-  tree of sg13g2_buf_1 alone gives the final 44.8 uW, with the flip-flops at 21.6 uW, the clock tree at
-  15.4 uW (4.4 uW of it in the 14 delay buffers) and the other cells at 7.8 uW. The resistor that stands
-  in for the controller on VO is now 32.1 kohm, (1.2 V)^2 over 44.8 uW, and the whole-pump rows have not
-  been rerun with it. The output buffers that the flow adds take 1.70 uW of the 44.8 uW, so the
-  whole-pump decks, which simulate those buffers as transistors, count them twice.
+  not kept. A tree of sg13g2_buf_1 alone gives the final 44.8 uW, with the flip-flops at 21.6 uW, the
+  clock tree at 15.4 uW (4.4 uW of it in the 14 delay buffers) and the other cells at 7.8 uW. The output
+  buffers that the flow adds take 1.70 uW of the 44.8 uW, so the whole-pump decks, which simulate those
+  buffers as transistors, count them twice.
+
+  The resistor that stands in for the controller on VO is now 32.1 kohm, (1.2 V)^2 over 44.8 uW. With
+  it (commit e80a4ce, pump cell extracted, other blocks schematic, one run each) the steady bench at ss,
+  VBAT 0.72 V and 200 uA gives an efficiency of 54.3%, a ripple of 34.3 mV and a firing fraction of
+  0.8125 (26 fires in the 32 slots of the window, one fire short of the 0.83 limit), so those three rows
+  are met again. The start-up at ss settles in 4.86 us with a peak of 1.211 V. The agreement bench gives
+  2.11 pp at tt and 0.31 pp at ss. The noload bench at tt gives 179.2 uW against the specification's
+  100 uW, so noload_power stays listed. The gated controller still spends 21.6 uW in its flip-flops
+  alone, so the 20 uW budget needs a search with fewer registers on the 20 MHz clock, which has not
+  been designed.
 
 Activity run with three fires in eight
   The flow's activity run drove dec from a pattern with five ones in eight slots, and a high dec skips,
