@@ -121,7 +121,10 @@ Other targets:
 | `make layout drc lvs` | builds the pump cell in Magic, checks DRC in Magic and in the kit's KLayout decks (one thread), and LVS in netgen |
 | `make plot` | writes doc/pumpcell_layout.png from the built GDS |
 | `make mismatch` | the steady bench at tt, 0.72 V, 200 uA with 30 fixed-seed mismatch samples (not part of CI) |
-| `make test-measure` | the known-answer tests of the settle-time include, the warning count and the finger merger |
+| `make logic` | the controller's self-checking bench around the model and its reset test in Icarus, then the stock OpenROAD flow, which prints the routing violations, the slack at the slow and fast corners and the power at the typical corner |
+| `make model-sweep` | the model at tt, ss and ff with each corner's block runs: the 2 ms VBAT ramp at 200 uA, efficiency against load at 0.72 and 0.86 V, and the first 20 us after reset, written to build/model-sweep/CORNER/ (not part of CI) |
+| `make datasheet RUN="..." MODEL_RUN="..."` | writes doc/datasheet.rst and its plots (doc/datasheet_*.png) from the last sign-off run (build/signoff/cahrex/spec, with the start-up waveforms) and the model sweep (build/model-sweep); RUN and MODEL_RUN name the runs that made them, and it stops, writing nothing, when an input is missing or garbled |
+| `make test-measure` | the known-answer tests of the settle-time include, the warning count, the finger merger, the model's parameter extraction and figures, the flow report's parser and the datasheet generator |
 
 ## Ports
 
@@ -187,17 +190,22 @@ and measures from 4.4 us.
 | xschem/ | leaf blocks: pumpcell, pumpdrv, comparator, divider, precharge, decap |
 | layout/ | Magic script that draws the pump cell, DRC and LVS scripts, the finger merger of its extraction, and the script that plots it (doc/pumpcell_layout.png) |
 | spice/ | levels above the leaves: pumpslice, cahrex |
-| rtl/ | controller (cahrex_ctrl) |
+| rtl/ | controller (cahrex_ctrl) and its real-number model (cahrex_model) |
+| flow/ | the controller's OpenROAD flow: configuration, constraints, track and routing settings, the timing and power script, the activity bench and the report's parser |
 | cosim/ | one-vector wrapper of the controller for d_cosim |
-| benches/ | ngspice testbenches, their shared set-up and settle-time include, and the warning count |
+| benches/ | ngspice testbenches, their shared set-up and settle-time include, the warning count, the model and agreement benches, and the controller's bench and reset test |
 | tests/ | known-answer cases of the project's own measurements (tests/cases) and planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the open items (pending) |
-| doc/ | design review, design notes and the layout plot |
+| doc/ | datasheet, its generator (datasheet.py) and template (datasheet.rst.in), design review, design notes and the plots |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice with
-d_cosim, Verilator, xschem, Magic, netgen, KLayout, Python 3 and the IHP SG13G2 PDK under PDK_ROOT. `make test` runs `signoff run` on every
+d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts at FLOW_HOME, xschem,
+Magic, netgen, KLayout, Python 3 and the IHP SG13G2 PDK under PDK_ROOT. `make datasheet` and
+`make test-measure` draw plots with Debian's python3-matplotlib, which `.ci/run` installs; they run
+/usr/bin/python3 (DATASHEET_PYTHON), because the package serves the system Python and not a python3
+that PATH may give first. `make test` runs `signoff run` on every
 configuration in signoff/ (cahrex.toml, and pumpcell.toml for the drawn pump cell's DRC, LVS and
 extraction) after the known-answer tests of the project's own measurements. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in signoff/pending, which CI prints.
