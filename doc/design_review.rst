@@ -24,7 +24,9 @@ row is listed in signoff/pending with its measured figure.
        when the last 8 slots hold 8 fires or at most 2. Reset empties every bit, so the code is used at
        share and needs no register in each cell.
      - loop_stability (steady.code_span) at the four points of VBAT and load, every corner. The code's
-       waveform at 0.72 V and 50 uA is described in the design notes.
+       waveform at 0.72 V and 50 uA is described in the design notes. ctrl_bench checks every code
+       step against the search's rules and the settled code span at the four points, with the
+       controller RTL around the model.
    * - R2
      - At VBAT 0.86 V, 200 uA and the ff corner, the ripple budget left out one slot of load droop and
        the decision latency, and reached 42 to 58 mV.
@@ -44,10 +46,13 @@ row is listed in signoff/pending with its measured figure.
      - At tt, 0.78 V and no load, a controller with a code register in each cell burns 30 to 35 uW and
        pushes the no-load input power past 100 uW.
      - serious
-     - The controller holds one code for all cells. Its supply current is drawn by a 72 kohm resistor
-       from VO (20 uW at 1.2 V) until the flow reports its power.
-     - noload_power (noload.pin_uw). The row on the flow's reported power waits for the controller's
-       flow.
+     - The controller holds one code for all cells. Its supply current is drawn by a resistor from VO
+       of (1.2 V)^2 over the flow's reported power, now 32.1 kohm for 44.8 uW. The routed controller
+       first drew 71.7 uW, because the kit's flip-flop takes about 53 fJ a cycle at its clock pin.
+       Clock gates, a history written in place and a lighter clock tree brought it to 44.8 uW (design
+       notes).
+     - noload_power (noload.pin_uw) and the project row ctrl_power (ctrl_flow.power_uw, at most
+       20 uW). Both are missed and listed in signoff/pending: 44.8 uW, and 179.2 uW at no load.
    * - R5
      - The simulation budget of CI was 2.5 times short, and the longest run passed the 30 minute limit
        of a single run.
@@ -83,7 +88,8 @@ row is listed in signoff/pending with its measured figure.
      - serious
      - The transistor row stays. A run of the controller RTL around the model for at least 100 us at
        the four points of VBAT and load must hold the settled code span to 4 codes.
-     - pending until the model exists (loop_stability_model in signoff/pending).
+     - the project rows model_code_span_* (model bench, settled code span over 100 us at the four
+       points, every corner, at most 4 codes) and the settling checks of ctrl_bench.
 
 Review of the first schematic design
 ------------------------------------

@@ -90,6 +90,26 @@ blocks schematic. 29 samples ran to the end. Sample 27 stopped with "timestep to
 
 Every one of the 29 is inside 1.15 to 1.25 V, 40 mV of ripple, 50% efficiency and 4 codes of span.
 
+That run predates the controller's flow, when the controller's stand-in on VO was 72 kohm (20 uW); it
+has not been repeated with the 32.1 kohm of the routed controller.
+
+### Model sweep
+
+`make model-sweep` ran once on commit e80a4ce (2026-12-24, 9 minutes), on the model at tt, ss and ff,
+each with the parameters of that corner's block runs (pump cell extracted, the other blocks
+schematic) and the controller's stand-in at 32.1 kohm. Every figure in this table comes from the model.
+The ramp takes VBAT from 0.72 to 0.86 V in 2 ms at 200 uA and is measured in 16-slot windows. No corner
+failed.
+
+| Corner | Ramp mean VO | Ramp ripple | Ramp code | Efficiency at 0.72 V (10 / 50 / 200 uA) | Efficiency at 0.86 V (10 / 50 / 200 uA) |
+|---|---|---|---|---|---|
+| tt | 1.1971 to 1.2021 V | 15.8 to 23.3 mV | 1 to 29 | 4.6 / 21.9 / 59.1% | 7.7 / 21.6 / 33.8% |
+| ss | 1.1970 to 1.2016 V | 14.2 to 21.0 mV | 0 to 23 | 4.7 / 22.2 / 60.0% | 7.1 / 19.7 / 34.4% |
+| ff | 1.1976 to 1.2031 V | 18.9 to 27.2 mV | 0 to 27 | 5.0 / 23.1 / 60.3% | 7.8 / 21.8 / 35.6% |
+
+Efficiency at light load is low, because every fire empties the array's charge to ground and the
+controller's 44.8 uW is a large part of a light load. This is the limitation that noload_power shows.
+
 ## CI cost
 
 The locked rows ask for 28 steady runs of 6 us (12 of them mismatch samples), three VBAT ramp runs of
@@ -162,7 +182,8 @@ precharge switch holds VO at VBAT.
 | divider | two 1.3 Mohm rhigh resistors with MIM speed-up capacitors |
 | precharge | 240 um PMOS from VBAT to VO, well and gate off-level on VO, pull-down drive from VBAT |
 | decap | 800 pF of MIM on VO |
-| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 16-slot fire count, 8-slot history, fast-step hold-off, code register |
+| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 16-slot fire count, 8-slot history written in place, fast-step hold-off, code register; four of the kit's clock gates (sg13g2_lgcp_1) clock the registers that hold in most slots; 30 flip-flops, routed by the stock OpenROAD flow |
+| cahrex_model | real-number model of the four cells, slot by slot, with the comparator, the divider, the source and the load, run in Icarus around the controller's RTL |
 
 ## Simulation set-up
 
@@ -175,8 +196,9 @@ it simulates it. The other analog blocks are simulated as transistors with estim
 load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator,
 behind XSPICE bridges with 100 ps edges, and each of its outputs passes through the kit's sg13g2_buf_1
 supplied from VO, so levels and edges follow VO during start-up. The controller's supply current is
-not simulated from its gates: a 72 kohm resistor from VO to ground draws its 20 uW budget at 1.2 V in
-its place, until the flow reports the controller's power. The kit's check of the sg13_lv terminal-pair
+not simulated from its gates: a 32.1 kohm resistor from VO to ground draws the 44.8 uW that the flow
+reports for the routed controller at the typical corner (activity of an Icarus run of the routed
+netlist in which five of every eight slots fire). The kit's check of the sg13_lv terminal-pair
 limits (1.6 V) is switched on in every run (spice/device_limits.lib sets SWSOA after the model
 libraries), and the start-up and VBAT ramp benches count its warnings. The load is 400 pF of MIM and a
 resistor of 1.2 V over the load current. The benches feed VBAT through 10 ohm and CLK, RST_N and VREF
