@@ -164,5 +164,5 @@ run), and the code search was traced at two points. The findings and what covers
      - minor
      - The unit is 30 um square, CFLY is a group of repeated units, and the schematic repeats the same
        instances.
-     - LVS of the drawn pump cell (signoff/pumpcell.toml). The MIM area is stated in the datasheet,
-       which is not written yet.
+     - LVS of the drawn pump cell (signoff/pumpcell.toml). The MIM area against MIM.gR is stated in
+       the datasheet (Area and MIM).

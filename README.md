@@ -31,48 +31,52 @@ skips the armed cell in every slot.
 
 ## Results
 
-The figures are from a clean-clone run of `.ci/run` on commit cc2d15a (2026-12-23), with the solver at
-reltol 2e-4. It took 73 minutes (4357 s) on 8 cores and ended SIGNOFF FAIL, because one mismatch
-sample (tt, 0.86 V, 50 uA, sample 2) stopped with "timestep too small" at 4.608 us; every other item
-was met or listed. In that commit the pump cell's netlist joined each set of MIM units into one
-instance; the commit after it keeps the units as drawn, which ran that deck to the end (design notes,
-"Extracted transistors finger by finger"), as it did every steady run at tt that CI makes (16 runs,
-nominal and mismatch, mean VO 1.1932 to 1.2112 V over the samples), but has not yet had a complete CI
-run. The pump cell is extracted in all four slices (Magic, capacitance only, fingers merged) and every
-other block is the schematic, so each whole-pump figure is labelled extracted. Each row gives the worst figure over the
-corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the points it is run at. The planted
-pumpdrv fault was caught. signoff/pumpcell.toml was not reached in that run; its last run, in the
-clean-clone run of commit 0c4243c, ended SIGNOFF PASS, and the pump cell has not changed since.
+The figures are from a clean-clone run of `.ci/run` on commit 31f3299 (2026-12-24), with the solver at
+reltol 2e-4 and the controller's stand-in on VO at 32.1 kohm, which draws the 44.8 uW that the flow
+reports for the routed controller. The spec check of signoff/cahrex.toml took 95 minutes (5685 s) on
+8 cores and failed on one row that signoff/pending did not yet list: ripple_change at ff gave 15.38 mV
+against 15 mV (12.0 mV with the earlier 72 kohm stand-in). The commit after it lists that row; every
+other failed item was listed. The pump cell is extracted in all four slices (Magic, capacitance only,
+fingers merged) and every other block is the schematic, so each whole-pump figure is labelled
+extracted. Each row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V
+70 C) and the points it is run at.
 
 | Row | Limit | Worst | View | Where | Status |
 |---|---|---|---|---|---|
-| startup_settle | at most 10 us | 4.66 us | extracted | ss | met |
-| startup_peak | at most 1.30 V | 1.213 V | extracted | ss | met |
-| startup_release_level | at least 0.71 V | 0.7146 V | extracted | ss | met |
-| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.202 to 1.207 V | extracted | ff, tt | met |
-| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 11 of 12 runs gave a figure | extracted | tt | one run stopped (above) |
-| ripple_vbat_low | at most 40 mV | 22.3 mV | extracted | ss | met |
-| ripple_vbat_high | at most 40 mV | 25.5 mV | extracted | ff | met |
-| efficiency | at least 50% | 60.5% | extracted | tt | met |
-| efficiency_stretch | at least 65% | 60.5% | extracted | tt | missed (stretch, printed) |
-| loop_stability | at most 4 codes | 3 codes | extracted | ss, 0.72 V, 50 uA | met |
-| firing_fraction_slow | at most 0.83 | 0.719 | extracted | ss | met |
-| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.135 V | extracted | tt | missed (stretch, printed) |
-| device_limits_startup | 0 warnings | 36,951 | extracted | ss | missed, listed |
-| ripple_change | at most 15 mV | 12.0 mV | extracted | ff | met |
-| top_plate_peak | at most 1.6 V | 1.368 V | extracted | ff | met |
-| well_peak | at most 1.6 V | 1.368 V | extracted | ff | met |
-| device_limits_vbatstep | 0 warnings | 75,494 | extracted | ss | missed, listed |
-| loadstep_droop | at least 1.00 V | 1.178 V | extracted | tt | met |
+| startup_settle | at most 10 us | 4.86 us | extracted | ss | met |
+| startup_peak | at most 1.30 V | 1.213 V | extracted | tt | met |
+| startup_release_level | at least 0.71 V | 0.7141 V | extracted | ss | met |
+| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.200 to 1.207 V | extracted | ss, ff | met |
+| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.193 to 1.211 V | extracted | tt | met |
+| ripple_vbat_low | at most 40 mV | 34.3 mV | extracted | ss | met |
+| ripple_vbat_high | at most 40 mV | 26.2 mV | extracted | ff | met |
+| ripple_change | at most 15 mV | 15.38 mV | extracted | ff | missed, listed |
+| efficiency | at least 50% | 54.3% | extracted | ss | met |
+| efficiency_stretch | at least 65% | 58.8% | extracted | tt | missed (stretch, printed) |
+| loop_stability | at most 4 codes | 2 codes | extracted | tt, 0.72 V, 50 uA | met |
+| firing_fraction_slow | at most 0.83 | 0.8125 | extracted | ss | met |
+| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.124 V | extracted | tt | missed (stretch, printed) |
+| top_plate_peak, well_peak | at most 1.6 V | 1.374 V | extracted | ff | met |
+| device_limits_startup | 0 warnings | 35,404 | extracted | ss | missed, listed |
+| device_limits_vbatstep | 0 warnings | 74,494 | extracted | ss | missed, listed |
+| loadstep_droop | at least 1.00 V | 1.183 V | extracted | tt | met |
 | loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | extracted | every corner | met |
-| noload_power | at most 100 uW | 82.0 uW | extracted | tt | met |
-| function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.202 V | extracted | tt | met |
+| noload_power | at most 100 uW | 179.2 uW | extracted | tt | missed, listed |
+| function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.201 V | extracted | tt | met |
+| model_agreement | at most 3 pp | 2.11 pp | model against extracted | tt | met |
+| model_vo_mean (4 points) | 1.15 to 1.25 V | 1.1989 to 1.2060 V | model | ss, ff | met |
+| model_code_span (4 points) | at most 4 codes | 1 code | model | ss, 0.86 V, 200 uA | met |
+| ctrl_bench | 0 failures | 0 | model and RTL (Icarus) | | met |
+| ctrl_reset | 0 unknown outputs | 0 | RTL (Icarus) | | met |
+| ctrl_route | 0 violations | 0 | routed (stock OpenROAD flow) | | met |
+| ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 7.189, 0.362 ns | routed, slow Liberty, 5% derate | | met |
+| ctrl_setup_fast, ctrl_hold_fast | at least 0 ns | 8.539, 0.093 ns | routed, fast Liberty, 5% derate | | met |
+| ctrl_power | at most 20 uW | 44.8 uW | routed, typical Liberty at 1.2 V | | missed, listed |
 | pumpcell_gain (pumpcell bench) | at most 1% | 0.471% | extracted | ss | met |
 | comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.47 mV | schematic | tt | met |
-| pumpcell_share_gain (signoff/pumpcell.toml, run of 0c4243c) | at most 1% | 0.258% | extracted | ff | met, with DRC, LVS and the layout fault |
 
-The rows on the model, the controller's bench, reset test and flow are not built yet and stand in
-signoff/pending, with every other open item.
+The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest figure, from
+the same run and the model sweep below.
 
 ### Mismatch, 30 samples
 
@@ -117,7 +121,9 @@ The locked rows ask for 28 steady runs of 6 us (12 of them mismatch samples), th
 whole-pump transient. With Magic's netlist of the pump cell, whose every finger is a transistor of its
 own, the clean-clone run of commit 0c4243c took 97 minutes on 8 cores. With the fingers merged
 (commit cc2d15a) it took 73 minutes (4357 s); the VBAT ramp at ss, which started 37 minutes into
-the run, ended last. The 30 minutes that CI aims at stays out of reach: the steady run cannot be
+the run, ended last. With the model bench, the agreement bench (one steady transistor run of 7 us
+at each corner) and the controller's benches and flow added (commit 31f3299), the spec check of
+signoff/cahrex.toml alone took 95 minutes (5685 s), close to the 120 minutes that a CI run may take. The 30 minutes that CI aims at stays out of reach: the steady run cannot be
 shortened to the plan's 4 us, because a search that settles without diving needs about 4.4 us from
 VBAT at ss, 0.72 V, 200 uA, and the settled window must hold two search windows.
 
