@@ -743,3 +743,10 @@ Planted controller fault
   14 while the fire count still clears at slot 15, so each window decision sees 15 slots of fires. On a
   scratch copy with the model of commit 8a2c21e, ctrl_bench reported 415 failures, from the window and
   fast-step checks at all four operating points and in the directed run.
+
+Ripple change at ff with the controller's load
+  The clean-clone CI run of commit 31f3299, the first with the controller's stand-in at 32.1 kohm in
+  every whole-pump bench, gave a ripple change of 15.38 mV at ff across the VBAT ramp against the
+  specification's 15 mV (12.1 mV at tt and 7.7 mV at ss). The same bench gave 12.0 mV at ff with the
+  72 kohm stand-in (commit cc2d15a). The cause has not been analysed and no fix has been tried, so the
+  row is listed with its figure.
