@@ -74,7 +74,7 @@ module ctrl_bench;
               + high_heavy.settle.failures;
     if (!(low_light.settle.reported && low_heavy.settle.reported && high_light.settle.reported
           && high_heavy.settle.reported)) begin
-      $display("error: a settled window was never measured");
+      $display("miss: a settled window was never measured");
       failures++;
     end
 
@@ -83,7 +83,7 @@ module ctrl_bench;
       searched = low_light.check.seen[kind] + low_heavy.check.seen[kind] + high_light.check.seen[kind]
                + high_heavy.check.seen[kind] + directed.check.seen[kind];
       if (searched == 0) begin
-        $display("error: no %s in any run", kind_name(kind));
+        $display("miss: no %s in any run", kind_name(kind));
         failures++;
       end
     end
@@ -228,11 +228,11 @@ module ctrl_settle #(
       vo_mean = vo_sum / samples;
       $display("%s: code %0d to %0d, mean VO %.4f V, from 10 to 110 us", NAME, least, most, vo_mean);
       if (most - least > 4) begin
-        $display("error: %s: the code spans %0d codes once settled, 4 at most", NAME, most - least);
+        $display("miss: %s: the code spans %0d codes once settled, 4 at most", NAME, most - least);
         failures++;
       end
       if (vo_mean < 1.15 || vo_mean > 1.25) begin
-        $display("error: %s: mean VO %.4f V once settled, outside 1.15 to 1.25 V", NAME, vo_mean);
+        $display("miss: %s: mean VO %.4f V once settled, outside 1.15 to 1.25 V", NAME, vo_mean);
         failures++;
       end
       samples = 0;
@@ -298,7 +298,7 @@ module ctrl_checker #(
 
   task automatic fail(int kind, string what);
     failed[kind]++;
-    if (failed[kind] <= 3) $display("error: %s at %0.1f ns: %s", NAME, $realtime, what);
+    if (failed[kind] <= 3) $display("miss: %s at %0.1f ns: %s", NAME, $realtime, what);
   endtask
 
   function automatic int total();

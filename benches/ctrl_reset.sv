@@ -44,7 +44,7 @@ module ctrl_reset;
     // power-up with every flip-flop unknown
     #1;
     if (!$isunknown(code) || !$isunknown(pre_n) || !$isunknown(arm)) begin
-      $display("error: outputs known at power-up (code %b pre_n %b arm %b), so the flip-flops did not start unknown", code, pre_n, arm);
+      $display("miss: outputs known at power-up (code %b pre_n %b arm %b), so the flip-flops did not start unknown", code, pre_n, arm);
       $fatal(1);
     end
     #136;

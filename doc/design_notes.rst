@@ -750,3 +750,10 @@ Ripple change at ff with the controller's load
   specification's 15 mV (12.1 mV at tt and 7.7 mV at ss). The same bench gave 12.0 mV at ff with the
   72 kohm stand-in (commit cc2d15a). The cause has not been analysed and no fix has been tried, so the
   row is listed with its figure.
+
+Controller fault voided by its own report
+  In the clean-clone CI run of commit 31f3299 the planted controller slip made ctrl_bench count 917
+  failures, but the bench reported each failed check on a line that began with "error:", and signoff
+  voids a run that prints an error, so the fault gave no value and was not counted as caught. The
+  bench and the reset test now report failed checks as "miss:". With the slip applied to a copy,
+  `signoff sim` gives ctrl_bench 917 failures, and the clean bench gives 0.

@@ -33,10 +33,14 @@ skips the armed cell in every slot.
 
 The figures are from a clean-clone run of `.ci/run` on commit 31f3299 (2026-12-24), with the solver at
 reltol 2e-4 and the controller's stand-in on VO at 32.1 kohm, which draws the 44.8 uW that the flow
-reports for the routed controller. The spec check of signoff/cahrex.toml took 95 minutes (5685 s) on
-8 cores and failed on one row that signoff/pending did not yet list: ripple_change at ff gave 15.38 mV
-against 15 mV (12.0 mV with the earlier 72 kohm stand-in). The commit after it lists that row; every
-other failed item was listed. The pump cell is extracted in all four slices (Magic, capacitance only,
+reports for the routed controller. It took 101 minutes (6066 s) on 8 cores, 95 of them in the spec
+check of signoff/cahrex.toml, and ended SIGNOFF FAIL for two reasons. One row that signoff/pending did
+not yet list missed: ripple_change at ff gave 15.38 mV against 15 mV (12.0 mV with the earlier 72 kohm
+stand-in). The planted controller fault was not counted as caught, because the controller bench
+reported each failed check on a line that began with "error:", which voids a run, so the faulty run
+gave 917 failures but no value. The commits after it list the row and print those lines as "miss:";
+the fault's run then gives ctrl_bench 917 failures (signoff sim on a patched copy). Every other failed
+item was listed, and the pumpdrv and comparator faults were caught. The pump cell is extracted in all four slices (Magic, capacitance only,
 fingers merged) and every other block is the schematic, so each whole-pump figure is labelled
 extracted. Each row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V
 70 C) and the points it is run at.
@@ -123,7 +127,8 @@ own, the clean-clone run of commit 0c4243c took 97 minutes on 8 cores. With the 
 (commit cc2d15a) it took 73 minutes (4357 s); the VBAT ramp at ss, which started 37 minutes into
 the run, ended last. With the model bench, the agreement bench (one steady transistor run of 7 us
 at each corner) and the controller's benches and flow added (commit 31f3299), the spec check of
-signoff/cahrex.toml alone took 95 minutes (5685 s), close to the 120 minutes that a CI run may take. The 30 minutes that CI aims at stays out of reach: the steady run cannot be
+signoff/cahrex.toml alone took 95 minutes (5685 s) and the whole run 101 minutes (6066 s), close to
+the 120 minutes that a CI run may take. The 30 minutes that CI aims at stays out of reach: the steady run cannot be
 shortened to the plan's 4 us, because a search that settles without diving needs about 4.4 us from
 VBAT at ss, 0.72 V, 200 uA, and the settled window must hold two search windows.
 
