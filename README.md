@@ -40,7 +40,9 @@ stand-in). The planted controller fault was not counted as caught, because the c
 reported each failed check on a line that began with "error:", which voids a run, so the faulty run
 gave 917 failures but no value. The commits after it list the row and print those lines as "miss:";
 the fault's run then gives ctrl_bench 917 failures (signoff sim on a patched copy). Every other failed
-item was listed, and the pumpdrv and comparator faults were caught. The pump cell is extracted in all four slices (Magic, capacitance only,
+item was listed, and the pumpdrv and comparator faults were caught. `make test` stops at the first
+configuration that fails, so signoff/pumpcell.toml was run on its own afterwards in the same clone
+and ended SIGNOFF PASS, with its layout fault caught. The pump cell is extracted in all four slices (Magic, capacitance only,
 fingers merged) and every other block is the schematic, so each whole-pump figure is labelled
 extracted. Each row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V
 70 C) and the points it is run at.
