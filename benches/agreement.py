@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
@@ -9,7 +8,6 @@ import model_runs
 
 # the steady deck's own window
 WINDOW_US = (4.4, 6.0)
-RUN_US = 7.0
 SETTLED_US = (30.0, 130.0)
 SCALE = {"": 1.0, "m": 1.0e-3, "u": 1.0e-6, "n": 1.0e-9}
 
@@ -58,11 +56,8 @@ def finish_transistors(process, log, folder):
 
 
 def main():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_ILOAD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise model_runs.RunError(f"{', '.join(missing)} not set")
-    folder, header, netlist, vdd, iload_text = [os.environ[name] for name in names]
+    folder, header, netlist, vdd, iload_text = model_runs.signoff_environment(
+        ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_ILOAD"])
     vcell = float(vdd)
     iload = amperes(iload_text)
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -34,16 +33,9 @@ def point_name(vcell, iload):
     return f"{vcell:.2f}".replace(".", "v") + f"_{iload * 1e6:.0f}u"
 
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise model_runs.RunError(f"{', '.join(missing)} not set")
-    return [os.environ[name] for name in names]
-
-
 def main():
-    folder, header, netlist, vdd = environment()
+    folder, header, netlist, vdd = model_runs.signoff_environment(
+        ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
     values = model_runs.block_parameters(folder, header, netlist, float(vdd))
     model_runs.write_parameters(values, Path(folder) / "parameters.csv")
     for printed, name, scale in PRINTED:

@@ -50,6 +50,14 @@ class RunError(Exception):
 
 # ngspice
 
+def signoff_environment(names):
+    """The values of signoff's variables for a command bench, every one of them set."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
+
+
 def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
