@@ -41,6 +41,17 @@ Share switch before the charge switch was off
   With delay-only ordering the share switch turned on up to 0.45 ns before the charge switch was off at
   ss. The replica sense and a 12 um pull-up on GCT give a positive gap at every corner (0.13 ns at ss).
 
+Driver wire loads
+  The driver schematic had no wire loads. It now carries estimated loads at 0.17 fF/um, the signal
+  wire capacitance of the kit's OpenROAD platform, for a floor plan with the selects under the array's
+  switches and the rest under the plate switches 200 um away: 17 fF on each input, 34 fF on GRB and GSH,
+  which cross between the two groups, and 3 to 7 fF on the other outputs and on the internal nets with
+  several loads. At tt the driver charge per fire at code 0 rose from 1.566 to 1.717 pC and the share
+  gap from 0.561 to 0.684 ns, and the stack-entry and stack-exit gaps stayed at 0.19 and 0.15 ns. At ss
+  and ff the driver charge is 1.653 and 1.862 pC, the smallest gap 0.121 ns (stack exit, ff) and the
+  stack delay at ss 14.56 ns against 14.49 ns before (pumpcell and stack_delay benches, pump cell
+  extracted, driver schematic).
+
 Comparator and divider
 ----------------------
 
@@ -365,7 +376,8 @@ share gate to the logic signal charge in place of mct_on, so the share switch wa
 turns the top-plate charge switch off and not for the switch itself. On commit f80af29 the pumpcell
 bench gives a share gap of -0.042 ns at tt, -0.307 ns at ss, -0.359 ns at ss_bcs and -0.026 ns at ff
 at 0.72 V, so driver_gap_share fails there. At ff the gap stays at +0.020 ns and at ff_wcs at +0.033 ns,
-so the slip is not caught at the ff corner (schematic).
+so the slip is not caught at the ff corner (schematic). With the driver's wire loads the same slip
+gives -0.175 ns at ss but +0.029 ns at tt and +0.067 ns at ff (pumpcell bench), so only ss catches it.
 
 Bottom-plate interlocks not shown by the gap rows
   Each of the following slips was run on the pumpcell bench at tt, ss and ff on commit d975de9, and

@@ -583,3 +583,125 @@ C {lab_pin.sym} 3620 4520 0 0 {name=l405 lab=gs4_down}
 C {lab_pin.sym} 3580 4550 0 0 {name=l406 lab=rst_n}
 C {lab_pin.sym} 3620 4580 0 0 {name=l407 lab=GND}
 C {lab_pin.sym} 3620 4550 0 0 {name=l408 lab=GND}
+T {wire loads at 0.17 fF/um, the signal wire capacitance of the kit's OpenROAD platform} 0 4850 0 0 0.3 0.3 {}
+T {Floor plan: the selects and the RST and code inverters sit under the array's switches, the rest under the plate switches 200 um away, each output stage below its own switch.} 0 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 50 5000 0 0 {name=CW1 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 50 4970 0 0 {name=l604 lab=ARM}
+C {lab_pin.sym} 50 5030 0 0 {name=l605 lab=GND}
+T {ARM, 100 um of the controller's lines for each slice} 70 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=CW2 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 400 4970 0 0 {name=l606 lab=SHR}
+C {lab_pin.sym} 400 5030 0 0 {name=l607 lab=GND}
+T {SHR, 100 um} 420 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 750 5000 0 0 {name=CW3 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 750 4970 0 0 {name=l608 lab=RST}
+C {lab_pin.sym} 750 5030 0 0 {name=l609 lab=GND}
+T {RST, 100 um} 770 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5000 0 0 {name=CW4 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 1100 4970 0 0 {name=l610 lab=FIRE}
+C {lab_pin.sym} 1100 5030 0 0 {name=l611 lab=GND}
+T {FIRE, 100 um of the comparator's line for each slice} 1120 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1450 5000 0 0 {name=CW5 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 1450 4970 0 0 {name=l612 lab=C0}
+C {lab_pin.sym} 1450 5030 0 0 {name=l613 lab=GND}
+T {C0, 100 um of the code bus for each slice} 1470 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 5000 0 0 {name=CW6 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 1800 4970 0 0 {name=l614 lab=C1}
+C {lab_pin.sym} 1800 5030 0 0 {name=l615 lab=GND}
+T {C1, 100 um} 1820 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2150 5000 0 0 {name=CW7 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 2150 4970 0 0 {name=l616 lab=C2}
+C {lab_pin.sym} 2150 5030 0 0 {name=l617 lab=GND}
+T {C2, 100 um} 2170 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 5000 0 0 {name=CW8 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 2500 4970 0 0 {name=l618 lab=C3}
+C {lab_pin.sym} 2500 5030 0 0 {name=l619 lab=GND}
+T {C3, 100 um} 2520 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2850 5000 0 0 {name=CW9 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 2850 4970 0 0 {name=l620 lab=C4}
+C {lab_pin.sym} 2850 5030 0 0 {name=l621 lab=GND}
+T {C4, 100 um} 2870 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 5000 0 0 {name=CW10 model=cparasitic C=34f spiceprefix=X}
+C {lab_pin.sym} 3200 4970 0 0 {name=l622 lab=GRB}
+C {lab_pin.sym} 3200 5030 0 0 {name=l623 lab=GND}
+T {GRB, 200 um from the plate group to MRB} 3220 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 50 5250 0 0 {name=CW11 model=cparasitic C=34f spiceprefix=X}
+C {lab_pin.sym} 50 5220 0 0 {name=l624 lab=GSH}
+C {lab_pin.sym} 50 5280 0 0 {name=l625 lab=GND}
+T {GSH, 200 um to the select inverter} 70 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 5250 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 5220 0 0 {name=l626 lab=GS0}
+C {lab_pin.sym} 400 5280 0 0 {name=l627 lab=GND}
+T {GS0, 15 um} 420 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 750 5250 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 750 5220 0 0 {name=l628 lab=GS1}
+C {lab_pin.sym} 750 5280 0 0 {name=l629 lab=GND}
+T {GS1, 15 um} 770 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5250 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 5220 0 0 {name=l630 lab=GS2}
+C {lab_pin.sym} 1100 5280 0 0 {name=l631 lab=GND}
+T {GS2, 15 um} 1120 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1450 5250 0 0 {name=CW15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1450 5220 0 0 {name=l632 lab=GS3}
+C {lab_pin.sym} 1450 5280 0 0 {name=l633 lab=GND}
+T {GS3, 15 um} 1470 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 5250 0 0 {name=CW16 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 5220 0 0 {name=l634 lab=GS4}
+C {lab_pin.sym} 1800 5280 0 0 {name=l635 lab=GND}
+T {GS4, 15 um} 1820 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2150 5250 0 0 {name=CW17 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2150 5220 0 0 {name=l636 lab=GCB}
+C {lab_pin.sym} 2150 5280 0 0 {name=l637 lab=GND}
+T {GCB, 15 um} 2170 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 5250 0 0 {name=CW18 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2500 5220 0 0 {name=l638 lab=GSB}
+C {lab_pin.sym} 2500 5280 0 0 {name=l639 lab=GND}
+T {GSB, 15 um} 2520 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2850 5250 0 0 {name=CW19 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2850 5220 0 0 {name=l640 lab=GCT}
+C {lab_pin.sym} 2850 5280 0 0 {name=l641 lab=GND}
+T {GCT, 15 um} 2870 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 5250 0 0 {name=CW20 model=cparasitic C=7f spiceprefix=X}
+C {lab_pin.sym} 3200 5220 0 0 {name=l642 lab=GST}
+C {lab_pin.sym} 3200 5280 0 0 {name=l643 lab=GND}
+T {GST, 40 um to MST} 3220 5290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 50 5500 0 0 {name=CW21 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 50 5470 0 0 {name=l644 lab=arm_n}
+C {lab_pin.sym} 50 5530 0 0 {name=l645 lab=GND}
+T {arm_n, 25 um} 70 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 5500 0 0 {name=CW22 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 400 5470 0 0 {name=l646 lab=shr_n}
+C {lab_pin.sym} 400 5530 0 0 {name=l647 lab=GND}
+T {shr_n, 25 um} 420 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 750 5500 0 0 {name=CW23 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 750 5470 0 0 {name=l648 lab=rst_n}
+C {lab_pin.sym} 750 5530 0 0 {name=l649 lab=GND}
+T {rst_n, 25 um} 770 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5500 0 0 {name=CW24 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1100 5470 0 0 {name=l650 lab=select_n}
+C {lab_pin.sym} 1100 5530 0 0 {name=l651 lab=GND}
+T {select_n, 25 um} 1120 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1450 5500 0 0 {name=CW25 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1450 5470 0 0 {name=l652 lab=stack}
+C {lab_pin.sym} 1450 5530 0 0 {name=l653 lab=GND}
+T {stack, 25 um} 1470 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 5500 0 0 {name=CW26 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1800 5470 0 0 {name=l654 lab=stack_n}
+C {lab_pin.sym} 1800 5530 0 0 {name=l655 lab=GND}
+T {stack_n, 25 um} 1820 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2150 5500 0 0 {name=CW27 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2150 5470 0 0 {name=l656 lab=charge}
+C {lab_pin.sym} 2150 5530 0 0 {name=l657 lab=GND}
+T {charge, 25 um} 2170 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 5500 0 0 {name=CW28 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2500 5470 0 0 {name=l658 lab=charge_n}
+C {lab_pin.sym} 2500 5530 0 0 {name=l659 lab=GND}
+T {charge_n, 25 um} 2520 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2850 5500 0 0 {name=CW29 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2850 5470 0 0 {name=l660 lab=msb_on}
+C {lab_pin.sym} 2850 5530 0 0 {name=l661 lab=GND}
+T {msb_on, 25 um} 2870 5540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 5500 0 0 {name=CW30 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 3200 5470 0 0 {name=l662 lab=mct_on}
+C {lab_pin.sym} 3200 5530 0 0 {name=l663 lab=GND}
+T {mct_on, 25 um} 3220 5540 0 0 0.15 0.15 {}
