@@ -33,22 +33,16 @@ module cahrex_ctrl (
 );
 
   // clock gates
-  // Registers that hold in most slots take a gated clock. The hold gate opens until the ring is armed and
-  // while the search steps or waits out its hold-off. The fire gate opens on a fire and at a window end.
-  // Each half of the history is clocked only in the four slots of each eight that write it.
+  // Only the firing level, the strobe flag and the gates take every clock edge. The hold gate opens until
+  // the ring is armed, for a code step and through its hold-off. The fire gate opens on a fire and in the
+  // slot after one.
   logic hold_clk;
   logic fire_clk;
-  logic early_clk;
-  logic late_clk;
   logic hold_enable;
   logic fire_enable;
-  logic early_enable;
-  logic late_enable;
 
-  cahrex_clock_gate hold_gate  (.clk, .enable(hold_enable),  .gated_clk(hold_clk));
-  cahrex_clock_gate fire_gate  (.clk, .enable(fire_enable),  .gated_clk(fire_clk));
-  cahrex_clock_gate early_gate (.clk, .enable(early_enable), .gated_clk(early_clk));
-  cahrex_clock_gate late_gate  (.clk, .enable(late_enable),  .gated_clk(late_clk));
+  cahrex_clock_gate hold_gate (.clk, .enable(hold_enable), .gated_clk(hold_clk));
+  cahrex_clock_gate fire_gate (.clk, .enable(fire_enable), .gated_clk(fire_clk));
 
   // reset synchroniser
   logic [1:0] sync_q;
@@ -76,7 +70,8 @@ module cahrex_ctrl (
 
   // ring
   // The armed cell index is Gray coded so that only one bit changes per step and the decoded arm and shr
-  // lines do not glitch at the slot edge.
+  // lines do not glitch at the slot edge. The fired flag shares the ring's gated clock, so that rst
+  // never decodes a new flag against an old index.
   logic       armed_q;
   logic [1:0] gray_q;
   logic       fired_q;
@@ -89,7 +84,7 @@ module cahrex_ctrl (
     else        armed_q <= run_q;
   end
 
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge fire_clk or negedge run_n) begin
     if (!run_n) fired_q <= 1'b0;
     else        fired_q <= fire;
   end
@@ -125,81 +120,55 @@ module cahrex_ctrl (
     end
   end
 
-  // decision history and window
-  logic [3:0] early_history_q;
-  logic [3:0] late_history_q;
-  logic [7:0] history_q;
-  logic [3:0] slot_q;
-  logic [3:0] count_q;
-  logic [4:0] total;
-  logic [3:0] history_fires;
+  // firing level
+  // A fire adds 3 and a skip takes 5, so the level rises while more than five slots in eight fire and
+  // falls while fewer do. It saturates at 0 and 31.
+  localparam logic [4:0] LEVEL_MIDDLE = 5'd16;
+  localparam logic [4:0] LEVEL_HIGH   = 5'd25;
+  localparam logic [4:0] LEVEL_LOW    = 5'd6;
 
-  assign total = count_q + fire;
+  logic [4:0] level_q;
+  logic [4:0] level_next;
 
   always_comb begin
-    history_fires = 4'd0;
-    for (int i = 0; i < 8; i++) history_fires += {3'd0, history_q[i]};
-  end
-
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n)       slot_q <= 4'd0;
-    else if (armed_q) slot_q <= slot_q + 4'd1;
-  end
-
-  // The history is written in place at the slot's own position, so only one of its bits can change in a
-  // slot. Only the count of its fires is used, which does not depend on the order.
-  always_ff @(posedge early_clk or negedge run_n) begin
-    if (!run_n) early_history_q <= 4'd0;
-    else        early_history_q[slot_q[1:0]] <= fire;
-  end
-
-  always_ff @(posedge late_clk or negedge run_n) begin
-    if (!run_n) late_history_q <= 4'd0;
-    else        late_history_q[slot_q[1:0]] <= fire;
-  end
-
-  assign history_q = {late_history_q, early_history_q};
-
-  always_ff @(posedge fire_clk or negedge run_n) begin
-    if (!run_n) count_q <= 4'd0;
-    else if (armed_q) begin
-      if (slot_q == 4'd15) count_q <= 4'd0;
-      // the count saturates at 15, which is above the band in any case
-      else                 count_q <= (total > 5'd15) ? 4'd15 : total[3:0];
-    end
+    if (fire) level_next = (level_q > 5'd28) ? 5'd31 : level_q + 5'd3;
+    else      level_next = (level_q < 5'd5)  ? 5'd0  : level_q - 5'd5;
   end
 
   // code search
-  // A new code reaches VO four to five slots later, so fast steps come at most once every three slots.
-  // Four slots settle without overshoot but take 6 us to bring the code from 31 to 0 at ss, 0.72 V, 200 uA.
-  // Only one step is taken per slot. When the window and the history disagree, less gain (code up) wins.
-  logic       window_end;
-  logic       fast_ready;
+  // A new code reaches VO four to five slots later, so a step is followed by a hold-off of two slots.
+  // A step down (more gain) restarts the level from the middle, which keeps the start-up from diving.
+  // A step up keeps the level, so the code climbs at the hold-off's pace for as long as too few slots
+  // fire, as after a rise of VBAT. No step is asked toward an end that the code has reached.
   logic       step_up;
   logic       step_down;
+  logic       ready;
   logic [1:0] holdoff_q;
 
-  assign window_end = armed_q & (slot_q == 4'd15);
-  assign fast_ready = holdoff_q == 2'd0;
-  assign step_up    = armed_q & ((window_end & (total < 5'd9)) | (fast_ready & (history_fires <= 4'd2)));
-  assign step_down  = armed_q & ((window_end & (total > 5'd11)) | (fast_ready & (history_fires == 4'd8)));
+  assign ready     = holdoff_q == 2'd0;
+  assign step_up   = armed_q & ready & (level_next <= LEVEL_LOW) & (code != 5'd31);
+  assign step_down = armed_q & ready & (level_next >= LEVEL_HIGH) & (code != 5'd0);
 
-  always_ff @(posedge hold_clk or negedge run_n) begin
-    if (!run_n)                         code <= 5'd31;
-    else if (step_up && code != 5'd31)  code <= code + 5'd1;
-    else if (!step_up && step_down && code != 5'd0) code <= code - 5'd1;
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)         level_q <= LEVEL_MIDDLE;
+    else if (step_down) level_q <= LEVEL_MIDDLE;
+    else if (armed_q)   level_q <= level_next;
   end
 
   always_ff @(posedge hold_clk or negedge run_n) begin
-    if (!run_n)                      holdoff_q <= 2'd0;
-    else if (step_up || step_down)   holdoff_q <= 2'd2;
-    else if (armed_q && !fast_ready) holdoff_q <= holdoff_q - 2'd1;
+    if (!run_n)         code <= 5'd31;
+    else if (step_up)   code <= code + 5'd1;
+    else if (step_down) code <= code - 5'd1;
+  end
+
+  always_ff @(posedge hold_clk or negedge run_n) begin
+    if (!run_n)                    holdoff_q <= 2'd0;
+    else if (step_up || step_down) holdoff_q <= 2'd2;
+    else if (!ready)               holdoff_q <= holdoff_q - 2'd1;
   end
 
   // gate enables
-  assign hold_enable  = !armed_q || step_up || step_down || !fast_ready;
-  assign fire_enable  = fire || window_end;
-  assign early_enable = armed_q && !slot_q[2];
-  assign late_enable  = armed_q && slot_q[2];
+  assign hold_enable = !armed_q || step_up || step_down || !ready;
+  assign fire_enable = fire || fired_q;
 
 endmodule
