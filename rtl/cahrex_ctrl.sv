@@ -32,17 +32,24 @@ module cahrex_ctrl (
   output logic       pre_n
 );
 
-  // clock gates
-  // Only the firing level, the strobe flag and the gates take every clock edge. The hold gate opens until
-  // the ring is armed, for a code step and through its hold-off. The fire gate opens on a fire and in the
-  // slot after one.
+  // hold gate
+  // Only the ring, the firing level, the hold gate and the strobe take every clock edge. The hold gate
+  // opens until the ring is armed, for a code step and through its hold-off.
   logic hold_clk;
-  logic fire_clk;
   logic hold_enable;
-  logic fire_enable;
 
   cahrex_clock_gate hold_gate (.clk, .enable(hold_enable), .gated_clk(hold_clk));
-  cahrex_clock_gate fire_gate (.clk, .enable(fire_enable), .gated_clk(fire_clk));
+
+  // register clock
+  // The seven registers that take every clock edge share one kit buffer, kept by the flow, and the flow
+  // builds no tree on clk, because its tree put three buffers in front of these few sinks.
+  logic register_clk;
+
+`ifdef SYNTHESIS
+  sg13g2_buf_1 clock_buffer (.A(clk), .X(register_clk));
+`else
+  assign register_clk = clk;
+`endif
 
   // reset synchroniser
   logic [1:0] sync_q;
@@ -58,10 +65,11 @@ module cahrex_ctrl (
 
   // strobe gate
   // The enable flop works on the falling edge, so it only changes while clk is low and the AND never
-  // glitches. The first strobe pulse therefore comes one slot after release.
+  // glitches. The first strobe pulse therefore comes one slot after release. The flop takes the hold
+  // gate's clock, which runs until the ring is armed, because it holds its value from then on.
   logic run_q;
 
-  always_ff @(negedge clk or negedge run_n) begin
+  always_ff @(negedge hold_clk or negedge run_n) begin
     if (!run_n) run_q <= 1'b0;
     else        run_q <= 1'b1;
   end
@@ -70,8 +78,7 @@ module cahrex_ctrl (
 
   // ring
   // The armed cell index is Gray coded so that only one bit changes per step and the decoded arm and shr
-  // lines do not glitch at the slot edge. The fired flag shares the ring's gated clock, so that rst
-  // never decodes a new flag against an old index.
+  // lines do not glitch at the slot edge. The fired flag and the index share the register clock.
   logic       armed_q;
   logic [1:0] gray_q;
   logic       fired_q;
@@ -84,12 +91,12 @@ module cahrex_ctrl (
     else        armed_q <= run_q;
   end
 
-  always_ff @(posedge fire_clk or negedge run_n) begin
+  always_ff @(posedge register_clk or negedge run_n) begin
     if (!run_n) fired_q <= 1'b0;
     else        fired_q <= fire;
   end
 
-  always_ff @(posedge fire_clk or negedge run_n) begin
+  always_ff @(posedge register_clk or negedge run_n) begin
     if (!run_n)    gray_q <= 2'b00;
     else if (fire) gray_q <= {gray_q[0], ~gray_q[1]};
   end
@@ -121,19 +128,47 @@ module cahrex_ctrl (
   end
 
   // firing level
-  // A fire adds 3 and a skip takes 5, so the level rises while more than five slots in eight fire and
-  // falls while fewer do. It saturates at 0 and 31.
-  localparam logic [4:0] LEVEL_MIDDLE = 5'd16;
-  localparam logic [4:0] LEVEL_HIGH   = 5'd25;
-  localparam logic [4:0] LEVEL_LOW    = 5'd6;
+  // The level is 8 times top_q plus its low three bits. A fire adds 3 and a skip takes 5, so the level
+  // rises while more than five slots in eight fire, and it saturates at 0 and 15. Either way the low
+  // bits gain 3 modulo 8, so they are held as a Gray-coded count of updates, which changes one flop a slot.
+  logic [2:0] phase_q;
+  logic       top_q;
+  logic [2:0] phase_next;
+  logic       top_next;
+  logic [2:0] step_count;
+  logic       carry;
+  logic       level_high;
+  logic       level_low;
 
-  logic [4:0] level_q;
-  logic [4:0] level_next;
+  // the low bits, 3 times the count modulo 8, are 5 or more
+  assign step_count = {phase_q[2], phase_q[2] ^ phase_q[1], phase_q[2] ^ phase_q[1] ^ phase_q[0]};
+  assign carry = (step_count == 3'd2) || (step_count == 3'd5) || (step_count == 3'd7);
+
+  function automatic logic [2:0] gray(input logic [2:0] count);
+    return count ^ (count >> 1);
+  endfunction
 
   always_comb begin
-    if (fire) level_next = (level_q > 5'd28) ? 5'd31 : level_q + 5'd3;
-    else      level_next = (level_q < 5'd5)  ? 5'd0  : level_q - 5'd5;
+    if (fire && top_q && carry) begin
+      // at 13 or above a fire saturates at 15
+      phase_next = gray(3'd5);
+      top_next   = 1'b1;
+    end else if (!fire && !top_q && !carry) begin
+      // at 4 or below a skip saturates at 0
+      phase_next = 3'd0;
+      top_next   = 1'b0;
+    end else begin
+      phase_next = gray(step_count + 3'd1);
+      top_next   = fire ? (top_q | carry) : (top_q & carry);
+    end
   end
+
+  // next level at 14 or above, or at 1 or below
+  logic [2:0] next_count;
+
+  assign next_count = {phase_next[2], phase_next[2] ^ phase_next[1], phase_next[2] ^ phase_next[1] ^ phase_next[0]};
+  assign level_high = top_next & ((next_count == 3'd2) || (next_count == 3'd5));
+  assign level_low  = !top_next & ((next_count == 3'd0) || (next_count == 3'd3));
 
   // code search
   // A new code reaches VO four to five slots later, so a step is followed by a hold-off of two slots.
@@ -146,13 +181,21 @@ module cahrex_ctrl (
   logic [1:0] holdoff_q;
 
   assign ready     = holdoff_q == 2'd0;
-  assign step_up   = armed_q & ready & (level_next <= LEVEL_LOW) & (code != 5'd31);
-  assign step_down = armed_q & ready & (level_next >= LEVEL_HIGH) & (code != 5'd0);
+  assign step_up   = armed_q & ready & level_low & (code != 5'd31);
+  assign step_down = armed_q & ready & level_high & (code != 5'd0);
 
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n)         level_q <= LEVEL_MIDDLE;
-    else if (step_down) level_q <= LEVEL_MIDDLE;
-    else if (armed_q)   level_q <= level_next;
+  // the middle, 8, is a count of 0 with the top bit set
+  always_ff @(posedge register_clk or negedge run_n) begin
+    if (!run_n) begin
+      phase_q <= 3'd0;
+      top_q   <= 1'b1;
+    end else if (step_down) begin
+      phase_q <= 3'd0;
+      top_q   <= 1'b1;
+    end else if (armed_q) begin
+      phase_q <= phase_next;
+      top_q   <= top_next;
+    end
   end
 
   always_ff @(posedge hold_clk or negedge run_n) begin
@@ -169,6 +212,5 @@ module cahrex_ctrl (
 
   // gate enables
   assign hold_enable = !armed_q || step_up || step_down || !ready;
-  assign fire_enable = fire || fired_q;
 
 endmodule
