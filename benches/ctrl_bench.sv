@@ -3,27 +3,34 @@
 package ctrl_bench_kinds;
 
   // search steps that the runs must show
-  localparam int WINDOW_UP = 0;
-  localparam int WINDOW_DOWN = 1;
-  localparam int WINDOW_HOLD = 2;
-  localparam int FAST_UP = 3;
-  localparam int FAST_DOWN = 4;
+  localparam int STEP_UP = 0;
+  localparam int STEP_DOWN = 1;
+  localparam int HOLD = 2;
+  localparam int CLIMB = 3;
+  localparam int WAIT = 4;
   localparam int HELD_AT_31 = 5;
   localparam int HELD_AT_0 = 6;
   localparam int KINDS = 7;
 
   function automatic string kind_name(int kind);
     case (kind)
-      WINDOW_UP:   return "window step up";
-      WINDOW_DOWN: return "window step down";
-      WINDOW_HOLD: return "window in the hold band";
-      FAST_UP:     return "fast step up";
-      FAST_DOWN:   return "fast step down";
-      HELD_AT_31:  return "step up held at code 31";
-      HELD_AT_0:   return "step down held at code 0";
-      default:     return "unknown step";
+      STEP_UP:    return "step up";
+      STEP_DOWN:  return "step down";
+      HOLD:       return "level inside its bounds";
+      CLIMB:      return "step up at the hold-off's pace";
+      WAIT:       return "step held by the hold-off";
+      HELD_AT_31: return "step up held at code 31";
+      HELD_AT_0:  return "step down held at code 0";
+      default:    return "unknown step";
     endcase
   endfunction
+
+  // the search's rules
+  localparam int LEVEL_MIDDLE = 8;
+  localparam int LEVEL_TOP = 15;
+  localparam int LEVEL_HIGH = 14;
+  localparam int LEVEL_LOW = 1;
+  localparam int HOLDOFF_SLOTS = 3;
 
 endpackage
 
@@ -54,7 +61,7 @@ module ctrl_bench;
   ctrl_point #(.NAME("0.86 V, 50 uA"),  .VCELL(0.86), .ILOAD(50.0e-6))  high_light (.clk, .rst_n);
   ctrl_point #(.NAME("0.86 V, 200 uA"), .VCELL(0.86), .ILOAD(200.0e-6)) high_heavy (.clk, .rst_n);
 
-  // directed decisions that reach both code bounds, both fast steps and every window outcome
+  // directed decisions that reach both code bounds, both step directions and the hold-off
   ctrl_directed directed (.clk, .rst_n);
 
   int failures;
@@ -136,13 +143,14 @@ module ctrl_point #(
     .comparator_current   (3.15e-6),
     .fire_charge          (0.2e-12),
     .r_divider            (2.6e6),
-    .r_controller         (32.1e3),
+    .r_controller         (74.1e3),
     .decision_delay       (3.0e-9),
     .stack_delay          (10.0e-9),
     .stack_time           (22.0e-9)
   ) model (.*);
 
-  ctrl_checker #(.NAME(NAME)) check (.*);
+  ctrl_checker #(.NAME(NAME)) check (.*, .hold_enable(ctrl.hold_enable), .step_up(ctrl.step_up),
+                                     .step_down(ctrl.step_down));
 
   ctrl_settle #(.NAME(NAME)) settle (.clk, .rst_n, .code, .vo);
 
@@ -164,20 +172,21 @@ module ctrl_directed (
 
   cahrex_ctrl ctrl (.*);
 
-  ctrl_checker #(.NAME("directed")) check (.*);
+  ctrl_checker #(.NAME("directed")) check (.*, .hold_enable(ctrl.hold_enable), .step_up(ctrl.step_up),
+                                          .step_down(ctrl.step_down));
 
   // decision patterns, one bit a slot, low bit first, 1 for a fire
-  // Each runs whole windows, long enough for the code to rail or to take several window steps.
-  int          lengths [8] = '{208, 96, 400, 208, 160, 160, 160, 160};
+  // Each runs long enough for the code to rail or to take several steps.
+  int          lengths [8] = '{208, 96, 200, 160, 160, 160, 200, 160};
   logic [15:0] patterns [8] = '{
-    16'hffff,   // every slot fires: fast steps down to code 0, then held
-    16'h0303,   // 2 of every 8: fast steps up
-    16'h0000,   // none: up to code 31, then held
-    16'h5b5b,   // 10 of 16, inside the band: hold
-    16'hbbbb,   // 12 of 16: a window step down each window
-    16'h5555,   // 8 of 16: a window step up each window
-    16'h56d5,   // 9 of 16, the band's lower edge
-    16'hb6dd    // 11 of 16, the band's upper edge
+    16'hffff,   // every slot fires: down to code 0 at the hold-off's pace, then held
+    16'h1111,   // 4 of 16: up at the hold-off's pace
+    16'h0000,   // none: up to code 31, then held with the hold gate shut
+    16'h5b5b,   // 10 of 16, the set fraction: the level returns every eight slots
+    16'h7777,   // 12 of 16: a step down whenever the level reaches its upper bound
+    16'h5555,   // 8 of 16: a step up whenever the level falls to its lower bound
+    16'hb6db,   // 11 of 16: slow steps down
+    16'h2525    // 6 of 16: slow steps up
   };
 
   int phase = 0;
@@ -254,7 +263,10 @@ module ctrl_checker #(
   input logic [3:0] arm,
   input logic [3:0] shr,
   input logic [3:0] rst,
-  input logic [4:0] code
+  input logic [4:0] code,
+  input logic       hold_enable,
+  input logic       step_up,
+  input logic       step_down
 );
 
   import ctrl_bench_kinds::*;
@@ -266,25 +278,25 @@ module ctrl_checker #(
   localparam int RING = 3;
   localparam int STROBE = 4;
   localparam int BOUNDS = 5;
-  localparam int DIRECTION = 6;
-  localparam int HOLD = 7;
-  localparam int WINDOW = 8;
-  localparam int FAST = 9;
+  localparam int PACE = 6;
+  localparam int STEP = 7;
+  localparam int END = 8;
+  localparam int GATE = 9;
   localparam int FAILURE_KINDS = 10;
 
   function string failure_name(int kind);
     case (kind)
-      RESET:     return "reset";
-      PHASE:     return "phase";
-      ORDER:     return "phase order";
-      RING:      return "ring";
-      STROBE:    return "strobe";
-      BOUNDS:    return "code bounds";
-      DIRECTION: return "step direction";
-      HOLD:      return "hold band";
-      WINDOW:    return "window step";
-      FAST:      return "fast step";
-      default:   return "unknown";
+      RESET:  return "reset";
+      PHASE:  return "phase";
+      ORDER:  return "phase order";
+      RING:   return "ring";
+      STROBE: return "strobe";
+      BOUNDS: return "code bounds";
+      PACE:   return "step pace";
+      STEP:   return "search step";
+      END:    return "request at an end";
+      GATE:   return "hold gate";
+      default: return "unknown";
     endcase
   endfunction
 
@@ -434,85 +446,89 @@ module ctrl_checker #(
   end
 
   // code search against its rules
-  int   window_slot;
-  int   window_fires;
-  logic [7:0] history;
-  int   since_step;
-  int   last_code;
-  logic searching = 1'b0;
+  // A reference of the firing level and hold-off runs mid-slot on the slot's own decision, predicts the
+  // hold gate's enable and the code after the next edge, and is compared with both.
+  int   level;
+  int   holdoff;
+  int   expected;
+  int   since_change;
+  logic checking = 1'b0;
+  logic last_up = 1'b0;
+  int   since_up = 0;
 
-  function automatic int ones(logic [7:0] bits);
-    int n = 0;
-    for (int i = 0; i < 8; i++) n += bits[i];
-    return n;
-  endfunction
-
-  always @(posedge clk) begin : search
-    int   fires;
-    int   recent;
-    logic window_end;
-    logic fast_ready;
+  always @(negedge clk) begin : reference
+    int   next;
+    logic ready;
     logic want_up;
     logic want_down;
-    int   step;
-    int   expected;
+    logic up;
+    logic down;
+    logic gate;
 
-    // values of the slot that this edge ends
-    if (!running || !have_last || armed < 0) begin
-      searching = running && have_last;
-      window_slot = 0;
-      window_fires = 0;
-      history = 8'd0;
-      since_step = 3;
-      last_code = code;
+    if (!running) begin
+      level = LEVEL_MIDDLE;
+      holdoff = 0;
+      checking = 1'b0;
+    end else if (armed_index(arm) < 0) begin
+      // until the ring is armed the hold gate stays open and nothing steps
+      if (hold_enable !== 1'b1) fail(GATE, "hold gate shut before the ring is armed");
+      expected = code;
+      checking = 1'b1;
     end else begin
-      fires = window_fires + fire;
-      recent = ones(history);
-      window_end = window_slot == 15;
-      fast_ready = since_step >= 3;
-      want_up = (window_end && fires < 9) || (fast_ready && recent <= 2);
-      want_down = (window_end && fires > 11) || (fast_ready && recent == 8);
+      next = (dec === 1'b0) ? level + 3 : level - 5;
+      if (next > LEVEL_TOP) next = LEVEL_TOP;
+      if (next < 0) next = 0;
+      ready = holdoff == 0;
+      want_up = next <= LEVEL_LOW;
+      want_down = next >= LEVEL_HIGH;
+      up = ready && want_up && code != 5'd31;
+      down = ready && want_down && code != 5'd0;
+      gate = up || down || !ready;
 
-      // less gain wins when both ask
-      expected = want_up ? (last_code == 31 ? 31 : last_code + 1)
-               : want_down ? (last_code == 0 ? 0 : last_code - 1)
-               : last_code;
-
-      #1;
-      step = int'(code) - last_code;
-
-      if (step > 1 || step < -1)
-        fail(BOUNDS, $sformatf("code from %0d to %0d in one slot", last_code, code));
-      else if (code != expected) begin
-        if ((want_up && step < 0) || (want_down && !want_up && step > 0))
-          fail(DIRECTION, $sformatf("code from %0d to %0d, %0d to %0d expected", last_code, code, last_code, expected));
-        else if (!fast_ready && step != 0 && !window_end)
-          fail(FAST, $sformatf("step %0d slots after the last", since_step));
-        else if (window_end && fires >= 9 && fires <= 11 && !(fast_ready && (recent <= 2 || recent == 8)))
-          fail(HOLD, $sformatf("code from %0d to %0d with %0d fires in the window", last_code, code, fires));
-        else if (window_end)
-          fail(WINDOW, $sformatf("code from %0d to %0d with %0d fires in the window, %0d expected", last_code, code, fires, expected));
-        else
-          fail(FAST, $sformatf("code from %0d to %0d with %0d of the last 8 fired, %0d expected", last_code, code, recent, expected));
-      end
+      if (code == 5'd31 && step_up !== 1'b0) fail(END, "step up asked at code 31");
+      if (code == 5'd0 && step_down !== 1'b0) fail(END, "step down asked at code 0");
+      if (hold_enable !== gate)
+        fail(GATE, $sformatf("hold gate enable %b at code %0d, level %0d to %0d, hold-off %0d", hold_enable, code,
+                             level, next, holdoff));
 
       // what the runs have shown
-      if (window_end && !(fast_ready && (recent <= 2 || recent == 8))) begin
-        if (fires < 9 && step == 1) seen[WINDOW_UP]++;
-        if (fires > 11 && step == -1) seen[WINDOW_DOWN]++;
-        if (fires >= 9 && fires <= 11 && step == 0) seen[WINDOW_HOLD]++;
-      end
-      if (!window_end && fast_ready && recent <= 2 && step == 1) seen[FAST_UP]++;
-      if (!window_end && fast_ready && recent == 8 && step == -1) seen[FAST_DOWN]++;
-      if (want_up && last_code == 31 && step == 0) seen[HELD_AT_31]++;
-      if (want_down && !want_up && last_code == 0 && step == 0) seen[HELD_AT_0]++;
+      if (up) seen[STEP_UP]++;
+      if (down) seen[STEP_DOWN]++;
+      if (!want_up && !want_down) seen[HOLD]++;
+      if (up && last_up && since_up == HOLDOFF_SLOTS) seen[CLIMB]++;
+      if (!ready && (want_up || want_down)) seen[WAIT]++;
+      if (ready && want_up && code == 5'd31 && !hold_enable) seen[HELD_AT_31]++;
+      if (ready && want_down && code == 5'd0 && !hold_enable) seen[HELD_AT_0]++;
 
-      window_fires = window_end ? 0 : fires;
-      window_slot = (window_slot + 1) % 16;
-      history = {history[6:0], fire};
-      // the hold-off also restarts on a step held at a bound
-      since_step = (want_up || want_down) ? 1 : since_step + 1;
-      last_code = code;
+      expected = int'(code) + (up ? 1 : 0) - (down ? 1 : 0);
+      level = down ? LEVEL_MIDDLE : next;
+      holdoff = (up || down) ? HOLDOFF_SLOTS - 1 : (ready ? 0 : holdoff - 1);
+      if (up || down) last_up = up;
+      since_up = up ? 1 : since_up + 1;
+      checking = 1'b1;
+    end
+  end
+
+  // the code after the edge, its bounds and its pace
+  int previous;
+
+  always @(posedge clk) begin : step_check
+    previous = code;
+    #1;
+    if (!running || !checking) begin
+      since_change = HOLDOFF_SLOTS;
+    end else begin
+      if (int'(code) - previous > 1 || previous - int'(code) > 1)
+        fail(BOUNDS, $sformatf("code from %0d to %0d in one slot", previous, code));
+      else if (code != expected)
+        fail(STEP, $sformatf("code from %0d to %0d, %0d expected", previous, code, expected));
+      if (code != previous) begin
+        if (since_change < HOLDOFF_SLOTS)
+          fail(PACE, $sformatf("code from %0d to %0d %0d slots after the last step", previous, code, since_change));
+        since_change = 1;
+      end else begin
+        since_change++;
+      end
     end
   end
 
