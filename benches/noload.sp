@@ -10,6 +10,8 @@ rcell cell vbat 10
 .ic v(vo)={vdd}
 
 .control
+* controller stand-in at the flow's power with the no-load decisions, (1.2 V)^2 over 12.00 uW
+alter r.xdut.rcontroller = 120k
 save v(vo) v(cell) i(vcell)
 tran 50n 8u
 

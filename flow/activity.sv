@@ -16,10 +16,22 @@ module activity;
 
   always #25 clk = ~clk;
 
-  // decisions at the search's set point
-  // Five of every eight slots fire (dec low), so every window holds 10 fires inside the hold band and the
-  // code stays put, as in steady regulation.
-  logic [7:0] pattern = 8'b0100_1001;
+  // decisions, one bit a slot, low bit first, and a high dec skips
+  // At the set point five of every eight slots fire, so the firing level returns to the same value every
+  // eight slots and the code holds, as in steady regulation. With no load one slot in eight fires, a
+  // little more than the model leaves at tt and 0.78 V, so the level rests at its floor and the code
+  // stays at 31.
+  logic       noload;
+  logic [7:0] pattern;
+  int         expected_steps;
+  string      dump;
+
+  initial begin
+    noload = $test$plusargs("noload");
+    pattern = noload ? 8'b1111_1110 : 8'b0100_1001;
+    expected_steps = noload ? 250 : 1250;
+    dump = noload ? "activity_noload.vcd" : "activity.vcd";
+  end
 
   always @(posedge clk) begin
     #5;
@@ -28,7 +40,7 @@ module activity;
   end
 
   // ring steps and code, sampled mid-slot
-  // The ring steps once for each fire, so the 2000 slots of the dump must hold 1250 steps.
+  // The ring steps once for each fire, so the 2000 slots of the dump must hold one step per fire.
   logic       dumping = 1'b0;
   logic [3:0] last_arm;
   logic [4:0] last_code;
@@ -47,12 +59,13 @@ module activity;
   initial begin
     #112 rst_n = 1'b1;
     #1000;
-    $dumpfile("activity.vcd");
+    $dumpfile(dump);
     $dumpvars(0, dut);
     dumping = 1'b1;
     #100000;
-    if (steps < 1249 || steps > 1251 || code_moves != 0)
-      $fatal(1, "activity: %0d ring steps and %0d code moves in 2000 slots, 1250 and 0 expected", steps, code_moves);
+    if (steps < expected_steps - 1 || steps > expected_steps + 1 || code_moves != 0 || code != 5'd31)
+      $fatal(1, "activity: %0d ring steps, %0d code moves and code %0d in 2000 slots, %0d, 0 and 31 expected",
+             steps, code_moves, code, expected_steps);
     $display("activity: %0d ring steps, code held at %0d", steps, code);
     $finish;
   end

@@ -22,9 +22,17 @@ export PLACE_DENSITY = 0.55
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The clock tree is built from the smallest buffer only, to save power at 20 MHz. Its slews stay within
-# the Liberty limits.
+# The clock tree is built from the smallest buffer only, to save power at 20 MHz, and only on the hold
+# gate's clock. The registers on clk share the controller's own clock buffer, which must survive the
+# flow's buffer removal. No delay buffers balance the gated clock against clk, so the hold repair pads
+# the few short paths between them instead.
 export CTS_BUF_LIST = sg13g2_buf_1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -no_insertion_delay -clk_nets hold_clk
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_clock_buffer.tcl
+
+# The pump netlist ends every output in its own kit buffer, so the flow adds none at the ports.
+export DONT_BUFFER_PORTS = 1
 
 # The platform's tracks miss the cell grid, so they are laid on the cells' own pitches.
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl

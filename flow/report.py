@@ -80,6 +80,7 @@ def main(folder):
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
     figures["power_uw"] = 1e6 * power(folder / "sta_typical.log")
+    figures["power_noload_uw"] = 1e6 * power(folder / "sta_typical_noload.log")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -15,6 +15,7 @@ hold_slack_slow_ns = 0.366
 setup_slack_fast_ns = 8.562
 hold_slack_fast_ns = -0.096
 power_uw = 71.71
+power_noload_uw = 14.15
 """
 
 
@@ -43,7 +44,7 @@ class FlowReport(unittest.TestCase):
     # known answers
     def test_known_answer(self):
         # drc errors and antenna nets add, each corner keeps its own unequal slacks, the negative hold
-        # slack keeps its sign, and the power is the total in uW
+        # slack keeps its sign, and each power is the total of its own activity run in uW
         done = report()
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(done.stdout, KNOWN)
@@ -86,6 +87,21 @@ class FlowReport(unittest.TestCase):
     def test_missing_typical(self):
         self.assertFails(drop="sta_typical.log")
 
+    def test_missing_noload(self):
+        self.assertFails(drop="sta_typical_noload.log")
+
+    # the two activity runs must not be swapped
+    def test_activity_runs_exchanged(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for path in (CASES / "base").iterdir():
+                shutil.copy(path, folder)
+            shutil.copy(CASES / "base" / "sta_typical.log", Path(folder) / "sta_typical_noload.log")
+            shutil.copy(CASES / "base" / "sta_typical_noload.log", Path(folder) / "sta_typical.log")
+            done = subprocess.run([sys.executable, str(SCRIPT), folder], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("power_uw = 14.15\n", done.stdout)
+        self.assertIn("power_noload_uw = 71.71\n", done.stdout)
+
     def test_garbled_slack(self):
         self.assertFails(replace=("sta_slow.log", "sta_slow_garbled.log"))
 
@@ -97,6 +113,12 @@ class FlowReport(unittest.TestCase):
 
     def test_no_activity(self):
         self.assertFails(replace=("sta_typical.log", "sta_typical_no_activity.log"))
+
+    def test_noload_without_activity(self):
+        self.assertFails(replace=("sta_typical_noload.log", "sta_typical_no_activity.log"))
+
+    def test_noload_not_the_sum(self):
+        self.assertFails(replace=("sta_typical_noload.log", "sta_typical_wrong_sum.log"))
 
     def test_total_not_the_sum(self):
         self.assertFails(replace=("sta_typical.log", "sta_typical_wrong_sum.log"))
