@@ -32,23 +32,24 @@ module cahrex_ctrl (
   output logic       pre_n
 );
 
-  // clock gates
-  // Registers that hold in most slots take a gated clock. The hold gate opens until the ring is armed and
-  // while the search steps or waits out its hold-off. The fire gate opens on a fire and at a window end.
-  // Each half of the history is clocked only in the four slots of each eight that write it.
+  // hold gate
+  // Only the ring, the firing level, the hold gate and the strobe take every clock edge. The hold gate
+  // opens until the ring is armed, for a code step and through its hold-off.
   logic hold_clk;
-  logic fire_clk;
-  logic early_clk;
-  logic late_clk;
   logic hold_enable;
-  logic fire_enable;
-  logic early_enable;
-  logic late_enable;
 
-  cahrex_clock_gate hold_gate  (.clk, .enable(hold_enable),  .gated_clk(hold_clk));
-  cahrex_clock_gate fire_gate  (.clk, .enable(fire_enable),  .gated_clk(fire_clk));
-  cahrex_clock_gate early_gate (.clk, .enable(early_enable), .gated_clk(early_clk));
-  cahrex_clock_gate late_gate  (.clk, .enable(late_enable),  .gated_clk(late_clk));
+  cahrex_clock_gate hold_gate (.clk, .enable(hold_enable), .gated_clk(hold_clk));
+
+  // register clock
+  // The seven registers that take every clock edge share one kit buffer, kept by the flow, and the flow
+  // builds no tree on clk, because its tree put three buffers in front of these few sinks.
+  logic register_clk;
+
+`ifdef SYNTHESIS
+  sg13g2_buf_1 clock_buffer (.A(clk), .X(register_clk));
+`else
+  assign register_clk = clk;
+`endif
 
   // reset synchroniser
   logic [1:0] sync_q;
@@ -64,10 +65,11 @@ module cahrex_ctrl (
 
   // strobe gate
   // The enable flop works on the falling edge, so it only changes while clk is low and the AND never
-  // glitches. The first strobe pulse therefore comes one slot after release.
+  // glitches. The first strobe pulse therefore comes one slot after release. The flop takes the hold
+  // gate's clock, which runs until the ring is armed, because it holds its value from then on.
   logic run_q;
 
-  always_ff @(negedge clk or negedge run_n) begin
+  always_ff @(negedge hold_clk or negedge run_n) begin
     if (!run_n) run_q <= 1'b0;
     else        run_q <= 1'b1;
   end
@@ -76,7 +78,7 @@ module cahrex_ctrl (
 
   // ring
   // The armed cell index is Gray coded so that only one bit changes per step and the decoded arm and shr
-  // lines do not glitch at the slot edge.
+  // lines do not glitch at the slot edge. The fired flag and the index share the register clock.
   logic       armed_q;
   logic [1:0] gray_q;
   logic       fired_q;
@@ -89,12 +91,12 @@ module cahrex_ctrl (
     else        armed_q <= run_q;
   end
 
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge register_clk or negedge run_n) begin
     if (!run_n) fired_q <= 1'b0;
     else        fired_q <= fire;
   end
 
-  always_ff @(posedge fire_clk or negedge run_n) begin
+  always_ff @(posedge register_clk or negedge run_n) begin
     if (!run_n)    gray_q <= 2'b00;
     else if (fire) gray_q <= {gray_q[0], ~gray_q[1]};
   end
@@ -125,81 +127,90 @@ module cahrex_ctrl (
     end
   end
 
-  // decision history and window
-  logic [3:0] early_history_q;
-  logic [3:0] late_history_q;
-  logic [7:0] history_q;
-  logic [3:0] slot_q;
-  logic [3:0] count_q;
-  logic [4:0] total;
-  logic [3:0] history_fires;
+  // firing level
+  // The level is 8 times top_q plus its low three bits. A fire adds 3 and a skip takes 5, so the level
+  // rises while more than five slots in eight fire, and it saturates at 0 and 15. Either way the low
+  // bits gain 3 modulo 8, so they are held as a Gray-coded count of updates, which changes one flop a slot.
+  logic [2:0] phase_q;
+  logic       top_q;
+  logic [2:0] phase_next;
+  logic       top_next;
+  logic [2:0] step_count;
+  logic       carry;
+  logic       level_high;
+  logic       level_low;
 
-  assign total = count_q + fire;
+  // the low bits, 3 times the count modulo 8, are 5 or more
+  assign step_count = {phase_q[2], phase_q[2] ^ phase_q[1], phase_q[2] ^ phase_q[1] ^ phase_q[0]};
+  assign carry = (step_count == 3'd2) || (step_count == 3'd5) || (step_count == 3'd7);
+
+  function automatic logic [2:0] gray(input logic [2:0] count);
+    return count ^ (count >> 1);
+  endfunction
 
   always_comb begin
-    history_fires = 4'd0;
-    for (int i = 0; i < 8; i++) history_fires += {3'd0, history_q[i]};
-  end
-
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n)       slot_q <= 4'd0;
-    else if (armed_q) slot_q <= slot_q + 4'd1;
-  end
-
-  // The history is written in place at the slot's own position, so only one of its bits can change in a
-  // slot. Only the count of its fires is used, which does not depend on the order.
-  always_ff @(posedge early_clk or negedge run_n) begin
-    if (!run_n) early_history_q <= 4'd0;
-    else        early_history_q[slot_q[1:0]] <= fire;
-  end
-
-  always_ff @(posedge late_clk or negedge run_n) begin
-    if (!run_n) late_history_q <= 4'd0;
-    else        late_history_q[slot_q[1:0]] <= fire;
-  end
-
-  assign history_q = {late_history_q, early_history_q};
-
-  always_ff @(posedge fire_clk or negedge run_n) begin
-    if (!run_n) count_q <= 4'd0;
-    else if (armed_q) begin
-      if (slot_q == 4'd15) count_q <= 4'd0;
-      // the count saturates at 15, which is above the band in any case
-      else                 count_q <= (total > 5'd15) ? 4'd15 : total[3:0];
+    if (fire && top_q && carry) begin
+      // at 13 or above a fire saturates at 15
+      phase_next = gray(3'd5);
+      top_next   = 1'b1;
+    end else if (!fire && !top_q && !carry) begin
+      // at 4 or below a skip saturates at 0
+      phase_next = 3'd0;
+      top_next   = 1'b0;
+    end else begin
+      phase_next = gray(step_count + 3'd1);
+      top_next   = fire ? (top_q | carry) : (top_q & carry);
     end
   end
 
+  // next level at 14 or above, or at 1 or below
+  logic [2:0] next_count;
+
+  assign next_count = {phase_next[2], phase_next[2] ^ phase_next[1], phase_next[2] ^ phase_next[1] ^ phase_next[0]};
+  assign level_high = top_next & ((next_count == 3'd2) || (next_count == 3'd5));
+  assign level_low  = !top_next & ((next_count == 3'd0) || (next_count == 3'd3));
+
   // code search
-  // A new code reaches VO four to five slots later, so fast steps come at most once every three slots.
-  // Four slots settle without overshoot but take 6 us to bring the code from 31 to 0 at ss, 0.72 V, 200 uA.
-  // Only one step is taken per slot. When the window and the history disagree, less gain (code up) wins.
-  logic       window_end;
-  logic       fast_ready;
+  // A new code reaches VO four to five slots later, so a step is followed by a hold-off of two slots.
+  // A step down (more gain) restarts the level from the middle, which keeps the start-up from diving.
+  // A step up keeps the level, so the code climbs at the hold-off's pace for as long as too few slots
+  // fire, as after a rise of VBAT. No step is asked toward an end that the code has reached.
   logic       step_up;
   logic       step_down;
+  logic       ready;
   logic [1:0] holdoff_q;
 
-  assign window_end = armed_q & (slot_q == 4'd15);
-  assign fast_ready = holdoff_q == 2'd0;
-  assign step_up    = armed_q & ((window_end & (total < 5'd9)) | (fast_ready & (history_fires <= 4'd2)));
-  assign step_down  = armed_q & ((window_end & (total > 5'd11)) | (fast_ready & (history_fires == 4'd8)));
+  assign ready     = holdoff_q == 2'd0;
+  assign step_up   = armed_q & ready & level_low & (code != 5'd31);
+  assign step_down = armed_q & ready & level_high & (code != 5'd0);
 
-  always_ff @(posedge hold_clk or negedge run_n) begin
-    if (!run_n)                         code <= 5'd31;
-    else if (step_up && code != 5'd31)  code <= code + 5'd1;
-    else if (!step_up && step_down && code != 5'd0) code <= code - 5'd1;
+  // the middle, 8, is a count of 0 with the top bit set
+  always_ff @(posedge register_clk or negedge run_n) begin
+    if (!run_n) begin
+      phase_q <= 3'd0;
+      top_q   <= 1'b1;
+    end else if (step_down) begin
+      phase_q <= 3'd0;
+      top_q   <= 1'b1;
+    end else if (armed_q) begin
+      phase_q <= phase_next;
+      top_q   <= top_next;
+    end
   end
 
   always_ff @(posedge hold_clk or negedge run_n) begin
-    if (!run_n)                      holdoff_q <= 2'd0;
-    else if (step_up || step_down)   holdoff_q <= 2'd2;
-    else if (armed_q && !fast_ready) holdoff_q <= holdoff_q - 2'd1;
+    if (!run_n)         code <= 5'd31;
+    else if (step_up)   code <= code + 5'd1;
+    else if (step_down) code <= code - 5'd1;
+  end
+
+  always_ff @(posedge hold_clk or negedge run_n) begin
+    if (!run_n)                    holdoff_q <= 2'd0;
+    else if (step_up || step_down) holdoff_q <= 2'd2;
+    else if (!ready)               holdoff_q <= holdoff_q - 2'd1;
   end
 
   // gate enables
-  assign hold_enable  = !armed_q || step_up || step_down || !fast_ready;
-  assign fire_enable  = fire || window_end;
-  assign early_enable = armed_q && !slot_q[2];
-  assign late_enable  = armed_q && slot_q[2];
+  assign hold_enable = !armed_q || step_up || step_down || !ready;
 
 endmodule
