@@ -17,8 +17,8 @@ package ctrl_bench_kinds;
       STEP_UP:    return "step up";
       STEP_DOWN:  return "step down";
       HOLD:       return "level inside its bounds";
-      CLIMB:      return "step up at the hold-off's pace";
-      WAIT:       return "step held by the hold-off";
+      CLIMB:      return "steps up in consecutive slots";
+      WAIT:       return "fire after a step down that does not step";
       HELD_AT_31: return "step up held at code 31";
       HELD_AT_0:  return "step down held at code 0";
       default:    return "unknown step";
@@ -30,7 +30,7 @@ package ctrl_bench_kinds;
   localparam int LEVEL_TOP = 15;
   localparam int LEVEL_HIGH = 14;
   localparam int LEVEL_LOW = 1;
-  localparam int HOLDOFF_SLOTS = 3;
+  localparam int DOWN_SLOTS = 2;
 
 endpackage
 
@@ -61,7 +61,7 @@ module ctrl_bench;
   ctrl_point #(.NAME("0.86 V, 50 uA"),  .VCELL(0.86), .ILOAD(50.0e-6))  high_light (.clk, .rst_n);
   ctrl_point #(.NAME("0.86 V, 200 uA"), .VCELL(0.86), .ILOAD(200.0e-6)) high_heavy (.clk, .rst_n);
 
-  // directed decisions that reach both code bounds, both step directions and the hold-off
+  // directed decisions that reach both code bounds, both step directions and both paces
   ctrl_directed directed (.clk, .rst_n);
 
   int failures;
@@ -179,8 +179,8 @@ module ctrl_directed (
   // Each runs long enough for the code to rail or to take several steps.
   int          lengths [8] = '{208, 96, 200, 160, 160, 160, 200, 160};
   logic [15:0] patterns [8] = '{
-    16'hffff,   // every slot fires: down to code 0 at the hold-off's pace, then held
-    16'h1111,   // 4 of 16: up at the hold-off's pace
+    16'hffff,   // every slot fires: down to code 0 every second slot, then held
+    16'h1111,   // 4 of 16: up in every slot that the level stays at its floor
     16'h0000,   // none: up to code 31, then held with the hold gate shut
     16'h5b5b,   // 10 of 16, the set fraction: the level returns every eight slots
     16'h7777,   // 12 of 16: a step down whenever the level reaches its upper bound
@@ -446,19 +446,18 @@ module ctrl_checker #(
   end
 
   // code search against its rules
-  // A reference of the firing level and hold-off runs mid-slot on the slot's own decision, predicts the
-  // hold gate's enable and the code after the next edge, and is compared with both.
+  // A reference of the firing level runs mid-slot on the slot's own decision, predicts the hold gate's
+  // enable and the code after the next edge, and is compared with both.
   int   level;
-  int   holdoff;
   int   expected;
   int   since_change;
+  int   since_down;
+  int   previous;
   logic checking = 1'b0;
-  logic last_up = 1'b0;
-  int   since_up = 0;
+  logic last_down = 1'b0;
 
   always @(negedge clk) begin : reference
     int   next;
-    logic ready;
     logic want_up;
     logic want_down;
     logic up;
@@ -467,7 +466,7 @@ module ctrl_checker #(
 
     if (!running) begin
       level = LEVEL_MIDDLE;
-      holdoff = 0;
+      last_down = 1'b0;
       checking = 1'b0;
     end else if (armed_index(arm) < 0) begin
       // until the ring is armed the hold gate stays open and nothing steps
@@ -478,56 +477,55 @@ module ctrl_checker #(
       next = (dec === 1'b0) ? level + 3 : level - 5;
       if (next > LEVEL_TOP) next = LEVEL_TOP;
       if (next < 0) next = 0;
-      ready = holdoff == 0;
       want_up = next <= LEVEL_LOW;
       want_down = next >= LEVEL_HIGH;
-      up = ready && want_up && code != 5'd31;
-      down = ready && want_down && code != 5'd0;
-      gate = up || down || !ready;
+      up = want_up && code != 5'd31;
+      down = want_down && code != 5'd0;
+      gate = up || down;
 
       if (code == 5'd31 && step_up !== 1'b0) fail(END, "step up asked at code 31");
       if (code == 5'd0 && step_down !== 1'b0) fail(END, "step down asked at code 0");
       if (hold_enable !== gate)
-        fail(GATE, $sformatf("hold gate enable %b at code %0d, level %0d to %0d, hold-off %0d", hold_enable, code,
-                             level, next, holdoff));
+        fail(GATE, $sformatf("hold gate enable %b at code %0d, level %0d to %0d", hold_enable, code, level, next));
 
       // what the runs have shown
       if (up) seen[STEP_UP]++;
       if (down) seen[STEP_DOWN]++;
       if (!want_up && !want_down) seen[HOLD]++;
-      if (up && last_up && since_up == HOLDOFF_SLOTS) seen[CLIMB]++;
-      if (!ready && (want_up || want_down)) seen[WAIT]++;
-      if (ready && want_up && code == 5'd31 && !hold_enable) seen[HELD_AT_31]++;
-      if (ready && want_down && code == 5'd0 && !hold_enable) seen[HELD_AT_0]++;
+      if (up && since_change == 1 && code != previous && !last_down) seen[CLIMB]++;
+      if (last_down && since_change == 1 && dec === 1'b0 && !up && !down) seen[WAIT]++;
+      if (want_up && code == 5'd31 && !hold_enable) seen[HELD_AT_31]++;
+      if (want_down && code == 5'd0 && !hold_enable) seen[HELD_AT_0]++;
 
       expected = int'(code) + (up ? 1 : 0) - (down ? 1 : 0);
       level = down ? LEVEL_MIDDLE : next;
-      holdoff = (up || down) ? HOLDOFF_SLOTS - 1 : (ready ? 0 : holdoff - 1);
-      if (up || down) last_up = up;
-      since_up = up ? 1 : since_up + 1;
+      if (up || down) last_down = down;
       checking = 1'b1;
     end
   end
 
   // the code after the edge, its bounds and its pace
-  int previous;
 
   always @(posedge clk) begin : step_check
     previous = code;
     #1;
     if (!running || !checking) begin
-      since_change = HOLDOFF_SLOTS;
+      since_change = DOWN_SLOTS;
+      since_down = DOWN_SLOTS;
     end else begin
       if (int'(code) - previous > 1 || previous - int'(code) > 1)
         fail(BOUNDS, $sformatf("code from %0d to %0d in one slot", previous, code));
       else if (code != expected)
         fail(STEP, $sformatf("code from %0d to %0d, %0d expected", previous, code, expected));
+      // a step down waits two slots for the next step, and steps up may follow each other
       if (code != previous) begin
-        if (since_change < HOLDOFF_SLOTS)
-          fail(PACE, $sformatf("code from %0d to %0d %0d slots after the last step", previous, code, since_change));
+        if (since_down < DOWN_SLOTS)
+          fail(PACE, $sformatf("code from %0d to %0d %0d slot after a step down", previous, code, since_down));
         since_change = 1;
+        since_down = (code < previous) ? 1 : since_down + 1;
       end else begin
         since_change++;
+        since_down++;
       end
     end
   end

@@ -34,7 +34,7 @@ module cahrex_ctrl (
 
   // hold gate
   // Only the ring, the firing level, the hold gate and the strobe take every clock edge. The hold gate
-  // opens until the ring is armed, for a code step and through its hold-off.
+  // opens until the ring is armed and for a code step.
   logic hold_clk;
   logic hold_enable;
 
@@ -171,18 +171,16 @@ module cahrex_ctrl (
   assign level_low  = !top_next & ((next_count == 3'd0) || (next_count == 3'd3));
 
   // code search
-  // A new code reaches VO four to five slots later, so a step is followed by a hold-off of two slots.
-  // A step down (more gain) restarts the level from the middle, which keeps the start-up from diving.
-  // A step up keeps the level, so the code climbs at the hold-off's pace for as long as too few slots
-  // fire, as after a rise of VBAT. No step is asked toward an end that the code has reached.
-  logic       step_up;
-  logic       step_down;
-  logic       ready;
-  logic [1:0] holdoff_q;
+  // A step down (more gain) restarts the level from the middle, from which two fires reach the upper
+  // bound, so the code moves toward more gain at most every second slot. A new code reaches VO four to
+  // five slots later, and a step in every slot made the start-up dive. A step up keeps the level, so the
+  // code climbs in every slot while the level stays at its floor, as after a rise of VBAT. No step is
+  // asked toward an end that the code has reached.
+  logic step_up;
+  logic step_down;
 
-  assign ready     = holdoff_q == 2'd0;
-  assign step_up   = armed_q & ready & level_low & (code != 5'd31);
-  assign step_down = armed_q & ready & level_high & (code != 5'd0);
+  assign step_up   = armed_q & level_low & (code != 5'd31);
+  assign step_down = armed_q & level_high & (code != 5'd0);
 
   // the middle, 8, is a count of 0 with the top bit set
   always_ff @(posedge register_clk or negedge run_n) begin
@@ -204,13 +202,7 @@ module cahrex_ctrl (
     else if (step_down) code <= code - 5'd1;
   end
 
-  always_ff @(posedge hold_clk or negedge run_n) begin
-    if (!run_n)                    holdoff_q <= 2'd0;
-    else if (step_up || step_down) holdoff_q <= 2'd2;
-    else if (!ready)               holdoff_q <= holdoff_q - 2'd1;
-  end
-
   // gate enables
-  assign hold_enable = !armed_q || step_up || step_down || !ready;
+  assign hold_enable = !armed_q || step_up || step_down;
 
 endmodule
