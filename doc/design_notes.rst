@@ -751,10 +751,11 @@ Critical path after the hold-off
   (kit cells as transistors, one run each).
 
 Planted controller fault
-  The planted slip (tests/faults/ctrl_window_short.patch) decodes the end of the search window at slot
-  14 while the fire count still clears at slot 15, so each window decision sees 15 slots of fires. On a
-  scratch copy with the model of commit 8a2c21e, ctrl_bench reported 415 failures, from the window and
-  fast-step checks at all four operating points and in the directed run.
+  The planted slip (tests/faults/ctrl_level_restart.patch) restarts the firing level at 11 instead of
+  its middle, 8, after a step down, so one fire reaches the upper bound and the code can step toward
+  more gain in consecutive slots. With it applied to a copy, the controller bench in Icarus reports
+  1525 failures (commit 7bd76f2), from the pace, step and hold-gate checks, and 0 without it. The
+  earlier slip, which shortened the search window, went with the window.
 
 Ripple change at ff with the controller's load
   The clean-clone CI run of commit 31f3299, the first with the controller's stand-in at 32.1 kohm in
@@ -769,3 +770,49 @@ Controller fault voided by its own report
   voids a run that prints an error, so the fault gave no value and was not counted as caught. The
   bench and the reset test now report failed checks as "miss:". With the slip applied to a copy,
   `signoff sim` gives ctrl_bench 917 failures, and the clean bench gives 0.
+
+Search too slow for the benches' windows
+  The window search stepped once per 16-slot window and took fast steps only when the last eight slots
+  held at most two fires or all eight. At ff, VBAT 0.86 V and 200 uA the firing fraction only moves
+  from about 0.30 at code 0 to 0.62 at code 31, so after the VBAT ramp the fast steps stopped near code
+  10 and the rest of the climb ran at one code per window. The vbatstep bench's 0.86 V window then
+  measured codes of 13 and below against about 27 settled, and ripple_change gave 15.38 mV at ff.
+
+  The window, its count and the history are replaced by one firing level, kept in 4 bits. A fire adds
+  3 and a skip takes 5, so the level holds still where five slots in eight fire, and it saturates at 0
+  and 15. The code steps down (more gain) when the next level reaches 14 and up when it falls to 1. A
+  step down restarts the level at 8, from which two fires reach the upper bound, so steps toward more
+  gain come at most every second slot. A step up keeps the level, so the code climbs in every slot
+  while the level stays at its floor. No step is asked toward code 31 or 0 once reached, and the hold
+  gate then stays shut.
+
+  Two paces were run on the model first (real-number model, block parameters of each corner, pump cell
+  extracted, other blocks schematic). With the three-slot hold-off on every step (commit 34dbce2) the
+  code could not settle in time: 31 steps take 4.65 us, so the steady window at 0.72 V and 200 uA
+  opened with a span of 3 codes at every corner, and across the VBAT ramp at ff the code read 15 at
+  9.5 us and 24 at 11 us against 31 settled, with a ripple change of 9.1 mV. Levels that never
+  restarted held limit cycles of 6 to 10 codes at 50 uA. With the pace of commit 7bd76f2 every steady
+  point has a span of at most 1 code in the 4.4 to 6 us window at tt, ss and ff, the code reaches 0 at
+  0.72 V and 200 uA by 3.2 us, and across the ramp at ff it reads 12 at 8 us, 27 at 9.5 us and 31 from
+  10 us, with a ripple change of 1.4 mV. The falling ramp settles at 0 by 10.3 us. From reset at ss,
+  0.72 V and 50 uA the code falls to 7 and settles at 15 by 4.4 us with VO at most 1.2063 V, which is
+  the start-up dive of the review's case L1 held to 8 codes. A load step from 50 to 200 uA at 3.5 us
+  leaves VO at or above 1.1707 V (ss, 0.72 V), with a copy of the model bench that switches the load.
+
+Controller power within budget
+  The firing-level search brought the routed controller from 44.8 to 18.72 uW at the set point and
+  11.73 uW with the no-load decisions (ctrl_flow on commit 7bd76f2, typical Liberty at 1.2 V, 16
+  flip-flops). At the set point the flip-flops take 11.04 uW, the other cells 5.73 uW and the clock
+  buffers and gate 1.95 uW. The steps, each measured with the same flow on the search's
+  earlier cuts, were: no delay buffers that balance the gated clocks against clk and no port buffers,
+  because the pump netlist ends every output in its own buffer (37.0 to 29.8 uW); a 4-bit level, then
+  held as a Gray-coded count with a top bit, so that one flip-flop of its low bits changes in a slot
+  (27.5, then 22.9 uW); the ring and the fired flag off their gate, which was open in most slots; the
+  strobe's enable flop on the hold gate's clock (21.5 uW); and one kept kit buffer in front of the
+  seven registers on clk, in place of a three-buffer tree (19.4 uW). Two builds with no buffer on clk
+  gave 20.1 and 18.7 uW but broke the fanout limit of 8, so they were dropped. The setup and hold slacks
+  are 7.559 and 0.390 ns at the slow corner and 8.690 and 0.105 ns at the fast one.
+
+  The flow now repeats its activity run with one fire in every eight slots and the code at 31, as with
+  no load, and reports that power as well. The whole-pump netlist's stand-in is 76.9 kohm, (1.2 V)^2
+  over 18.72 uW, and the noload bench sets 122.8 kohm for the 11.73 uW of the no-load decisions.
