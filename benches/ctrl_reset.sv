@@ -62,6 +62,27 @@ module ctrl_reset;
     rst_n = 1'b1;
     #(200 * 50);
 
+    // runt on rst_n that clears the synchroniser's first stage alone, at code 31 with every decision a
+    // skip, so that no code step opens the hold gate
+    force dec = 1'b1;
+    #(100 * 50);
+    @(negedge clk);
+    force dut.sync_q[0] = 1'b0;
+    #1 release dut.sync_q[0];
+    fork
+      begin : runt_watch
+        #(3 * 50);
+        $display("miss: no reset within three slots of a runt that cleared the synchroniser's first stage");
+        $fatal(1);
+      end
+      begin
+        @(negedge pre_n);
+        disable runt_watch;
+      end
+    join_any
+    release dec;
+    #(20 * 50);
+
     checking = 1'b0;
     $display("unknowns = %0d", unknowns);
     $finish;

@@ -203,6 +203,8 @@ module cahrex_ctrl (
   end
 
   // gate enables
-  assign hold_enable = !armed_q || step_up || step_down;
+  // A runt on rst_n can clear the synchroniser's first stage alone, so the gate also opens while that
+  // stage is low, or the reset would wait for the next code step.
+  assign hold_enable = !armed_q || !sync_q[0] || step_up || step_down;
 
 endmodule
