@@ -143,7 +143,7 @@ module ctrl_point #(
     .comparator_current   (3.15e-6),
     .fire_charge          (0.2e-12),
     .r_divider            (2.6e6),
-    .r_controller         (76.9e3),
+    .r_controller         (74.4e3),
     .decision_delay       (3.0e-9),
     .stack_delay          (10.0e-9),
     .stack_time           (22.0e-9)

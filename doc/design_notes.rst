@@ -811,8 +811,11 @@ Controller power within budget
   strobe's enable flop on the hold gate's clock (21.5 uW); and one kept kit buffer in front of the
   seven registers on clk, in place of a three-buffer tree (19.4 uW). Two builds with no buffer on clk
   gave 20.1 and 18.7 uW but broke the fanout limit of 8, so they were dropped. The setup and hold slacks
-  are 7.559 and 0.390 ns at the slow corner and 8.690 and 0.105 ns at the fast one.
+  are 7.559 and 0.390 ns at the slow corner and 8.690 and 0.105 ns at the fast one. Opening the hold
+  gate also while the reset synchroniser's first stage is low (Review of the firing-level search) moved
+  the routed figures to 19.36 uW at the set point and 12.23 uW with no load, and the slacks to 7.783
+  and 0.421 ns at slow and 8.792 and 0.120 ns at fast (ctrl_flow on commit fbbbe9e).
 
   The flow now repeats its activity run with one fire in every eight slots and the code at 31, as with
-  no load, and reports that power as well. The whole-pump netlist's stand-in is 76.9 kohm, (1.2 V)^2
-  over 18.72 uW, and the noload bench sets 122.8 kohm for the 11.73 uW of the no-load decisions.
+  no load, and reports that power as well. The whole-pump netlist's stand-in is 74.4 kohm, (1.2 V)^2
+  over 19.36 uW, and the noload bench sets 117.7 kohm for the 12.23 uW of the no-load decisions.
