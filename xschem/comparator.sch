@@ -38,13 +38,13 @@ C {lab_pin.sym} 320 250 0 0 {name=l16 lab=GND}
 T {turns the first stage off quickly} 340 290 0 0 0.15 0.15 {}
 T {dynamic preamplifier} 700 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MIP l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l17 lab=DIP}
+C {lab_pin.sym} 720 -30 0 0 {name=l17 lab=NP}
 C {lab_pin.sym} 680 0 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 720 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 720 0 0 0 {name=l20 lab=GND}
-T {2 um x 4 um: pair sigma about 2 mV, narrow to keep the drain load small} 740 40 0 0 0.15 0.15 {}
+T {2 um x 4 um: pair sigma about 2 mV} 740 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIM l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=DIM}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=NM}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=INMF}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=GND}
@@ -326,3 +326,28 @@ C {sg13g2_pr/cap_cpara.sym} 3450 -300 0 0 {name=CW6 model=cparasitic C=4f spicep
 C {lab_pin.sym} 3450 -330 0 0 {name=l197 lab=FIRE}
 C {lab_pin.sym} 3450 -270 0 0 {name=l198 lab=GND}
 T {FIRE inside the cell} 3470 -260 0 0 0.15 0.15 {}
+T {pair cascodes and kick capacitors} 2700 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MCP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 0 {name=l199 lab=DIP}
+C {lab_pin.sym} 2680 0 0 0 {name=l200 lab=VO}
+C {lab_pin.sym} 2720 30 0 0 {name=l201 lab=NP}
+C {lab_pin.sym} 2720 0 0 0 {name=l202 lab=GND}
+T {takes the pair's channel charge on NP, so DIP stays near VO; minimum, for a small load on DIP} 2740 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MCM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l203 lab=DIM}
+C {lab_pin.sym} 2980 0 0 0 {name=l204 lab=VO}
+C {lab_pin.sym} 3020 30 0 0 {name=l205 lab=NM}
+C {lab_pin.sym} 3020 0 0 0 {name=l206 lab=GND}
+T {matches MCP} 3040 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 250 0 0 {name=MKP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 220 0 0 {name=l207 lab=TAIL}
+C {lab_pin.sym} 2680 250 0 0 {name=l208 lab=NP}
+C {lab_pin.sym} 2720 280 0 0 {name=l209 lab=TAIL}
+C {lab_pin.sym} 2720 250 0 0 {name=l210 lab=GND}
+T {gate capacitor to TAIL: the tail's fall pulls NP down against the kick, and it is barely inverted between strobes, so it costs little charge} 2740 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=MKM l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 220 0 0 {name=l211 lab=TAIL}
+C {lab_pin.sym} 2980 250 0 0 {name=l212 lab=NM}
+C {lab_pin.sym} 3020 280 0 0 {name=l213 lab=TAIL}
+C {lab_pin.sym} 3020 250 0 0 {name=l214 lab=GND}
+T {matches MKP} 3040 290 0 0 0.15 0.15 {}
