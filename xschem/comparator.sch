@@ -332,7 +332,7 @@ C {lab_pin.sym} 2720 -30 0 0 {name=l199 lab=DIP}
 C {lab_pin.sym} 2680 0 0 0 {name=l200 lab=VO}
 C {lab_pin.sym} 2720 30 0 0 {name=l201 lab=NP}
 C {lab_pin.sym} 2720 0 0 0 {name=l202 lab=GND}
-T {takes the pair's channel charge on NP, so DIP stays near VO; minimum, for a small load on DIP} 2740 40 0 0 0.15 0.15 {}
+T {minimum: NP takes the pair's channel charge at the strobe, and DIP stays near VO} 2740 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MCM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l203 lab=DIM}
 C {lab_pin.sym} 2980 0 0 0 {name=l204 lab=VO}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 2720 220 0 0 {name=l207 lab=TAIL}
 C {lab_pin.sym} 2680 250 0 0 {name=l208 lab=NP}
 C {lab_pin.sym} 2720 280 0 0 {name=l209 lab=TAIL}
 C {lab_pin.sym} 2720 250 0 0 {name=l210 lab=GND}
-T {gate capacitor to TAIL: the tail's fall pulls NP down against the kick, and it is barely inverted between strobes, so it costs little charge} 2740 290 0 0 0.15 0.15 {}
+T {gate capacitor to TAIL, which pulls NP down against the kick as the tail turns on, and is barely inverted between strobes} 2740 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=MKM l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 220 0 0 {name=l211 lab=TAIL}
 C {lab_pin.sym} 2980 250 0 0 {name=l212 lab=NM}
