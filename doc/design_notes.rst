@@ -525,8 +525,32 @@ Preamplifier outputs above VO
   comparator as it is. Larger latch inputs (up to 2 um by 0.5 um) and keeping the latch in reset up to
   DR did not bring the offset down. The likely reason, not checked by a run, is that the kick lets DIP
   and DIM fall through about 0.9 V before the latch's PMOS inputs turn on, against 0.35 V from VO, and
-  the gain of an integrating preamplifier in weak inversion grows with that swing. The comparator is
-  kept as it is, and the rows device_limits_startup and device_limits_vbatstep stay listed as open.
+  the gain of an integrating preamplifier in weak inversion grows with that swing.
+
+  The input pair now drives DIP and DIM through cascodes MCP and MCM (0.3 um by 0.13 um), whose gates
+  are on VO, so the pair's drains NP and NM sit at about 0.75 V between strobes. The channel charge that
+  the tail's turn-on draws from the drains is taken from NP and NM, and the cascodes cut them off from
+  DIP and DIM as they rise. The pair must remove that charge again before DIP and DIM fall, so its
+  differential part, which carries the input, reaches DIP and DIM as a difference in time and the gain
+  is kept. The pair holds 123 fF of gate (15.4 fF/um2 by 2 um by 4 um), and about 5 fC was drawn from
+  each drain. A bleed in the tail was set aside, because in weak inversion the channel charge follows
+  the current, so a bleed of a tenth of the tail current leaves nine tenths of the kick and draws
+  current all the time. Capacitance that holds the kick on DIP and DIM to 0.3 V needs about 25 fF on
+  each node, which would slow the decision about fourfold and cost about 1 uA. With the cascodes alone
+  NP reached 1.9 V. Gate capacitors from NP and NM to TAIL (MKP and MKM, 1 um by 0.5 um) pull them down
+  as TAIL falls, so NP peaks at 0.88 V at tt. A capacitor of the same size to ground gave 1.06 V and drew
+  0.13 uA more. A cascode gated by CK failed, because NP and TAIL sit near ground between strobes with
+  the pair's channel formed, and DIP and DIM collapsed to 30 mV within 1 ns of the strobe. DIP now peaks
+  at 1.29 V at ss. On commit a02c607 (comparator schematic) the offset sigma is 2.55 mV over 30 samples
+  at tt, the decision takes 3.39, 4.07 and 3.33 ns at tt, ss and ff, and the core current is 3.35 uA
+  at tt against 3.26 uA before on the same bench. The comparator bench at ss went from 14,373 warnings
+  to 51, all in its first few hundred nanoseconds, where the comparator before gave the same devices
+  and counts. The start-up run at ss (pump cell extracted) went from 36,951 to 698 warnings, none on
+  the preamplifier. Of those 698, 317 carry values of 2 to 12.6 V on a 1.2 V rail and all come in the
+  first 2 us, in the comparator's output latch and DEC driver, the drivers' share gates and the output
+  buffers xbshr, so they are the solver's iterates, which the count includes. A 2 us cut of the same
+  deck gave 508 with this comparator and 1,307 with the one before. The share gates' warnings at 1.63
+  to 1.71 V have not been analysed, and both device-limit rows stay listed.
 
 Cost of the extracted pump cell
   With the pump cell extracted in all four slices, the whole pump at ss took 261 CPU seconds per

@@ -166,3 +166,130 @@ run), and the code search was traced at two points. The findings and what covers
        instances.
      - LVS of the drawn pump cell (signoff/pumpcell.toml). The MIM area against MIM.gR is stated in
        the datasheet (Area and MIM).
+
+Review of the drawn and modelled design
+---------------------------------------
+
+The design with the drawn pump cell was read a third time (the controller RTL and flow report, the
+comparator schematic, the whole-pump decks, the agreement bench and the pending list) together with
+the report of a clean-clone CI run, and a VBAT-ramp run at ff with the code saved. The findings and what
+covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L8
+     - The routed controller drew 44.8 uW at 20 MHz against its 20 uW budget, and each microwatt on VO
+       costs about four at the cell with no load: noload_power gave 179.2 uW at tt against 100 uW.
+       Six flip-flops and four clock gates took the clock in every slot, and 14 buffers balanced the
+       gated clocks against the ungated ones.
+     - serious
+     - One 4-bit firing level, held as a Gray-coded count with a top bit, replaces the slot counter,
+       the 16-slot count and the 8-slot history. The flow builds no balancing buffers and no port
+       buffers, and one kept kit buffer drives the seven registers on the free clock. The routed
+       controller draws @CTRL_POWER@ (design notes, Controller power within budget).
+     - ctrl_power; noload_power.
+   * - L8a
+     - The flow took its power from a run with the code held, but with no load the code sits at 31
+       and the search asked for a step up whenever its hold-off ran out, so the hold gate opened in most
+       slots.
+     - serious
+     - No step is asked and no gate opens toward an end that the code has reached. The flow repeats
+       its activity run with the no-load decisions and reports that power too, and the noload bench
+       sets its own stand-in from it.
+     - ctrl_bench (requests at an end, the hold gate's enable in every slot); noload_power with its
+       own stand-in.
+   * - L9
+     - With no load every fire at code 31 empties about 30% of CFLY's charge from the array.
+     - minor
+     - The no-load input power is recorded at three VBAT (README). A light-load mode waits for a
+       review of its own.
+     - noload bench at 0.72, 0.78 and 0.86 V, tt (recorded, not a row).
+   * - L10
+     - The window search followed a VBAT change too slowly: at ff the ramp's 0.86 V window measured
+       codes of 13 and below against about 27 settled, and ripple_change gave 15.38 mV.
+     - serious
+     - The firing level steps the code whenever it leaves its bounds, toward more gain at most every
+       second slot and toward less gain in every slot (design notes, Search too slow for the
+       benches' windows). On the model at ff the code settles at 31 by 10 us and the ripple change is
+       1.4 mV. @VBAT_FF@
+     - ripple_change and loop_stability at every corner; the vbatstep bench prints the code across
+       the ramp and its span in each window.
+   * - L11
+     - @L11_CASE@
+     - serious
+     - @L11_FIX@
+     - device_limits_startup and device_limits_vbatstep; comparator_offset_sigma.
+   * - L12
+     - @L12_CASE@
+     - serious
+     - @L12_FIX@
+     - CI wall time, CPU minutes and CPU seconds per simulated microsecond in the README.
+
+Review of the firing-level search
+---------------------------------
+
+The search of commit 7bd76f2 was read against start-up, the four steady points, the load step and VBAT
+ramps in both directions, by a review that had no part in its design, before any transistor run of it.
+Every case was run on the real-number model around the RTL, with the block parameters of each corner,
+and some in Icarus alone. No binding row failed on the model. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At 200 uA the pump fires in about half the slots, so a step up, which needs a skip with the
+       level at its floor, comes about every second slot, and 31 codes take about 3 us against the
+       2 us ramp. The code still moves in the 9.5 to 11 us window: span 4 at ff (31 from 9.96 us),
+       5 at ss. The ripple change on the model is 1.4 mV at ff, 2.1 mV at tt and 3.2 mV at ss.
+     - minor
+     - @C1_FIX@
+     - ripple_change; the code span of each window, printed by the vbatstep bench.
+   * - C2
+     - With the code delayed by one more slot than the model's own latency, the code limit-cycles
+       between 14 and 18 at ff, 0.72 V, 50 uA (span 4), and with four slots between 14 and 20. The
+       window search held a span of 0 to 1 at every delay up to four slots. A step up keeps the level
+       at its floor, so steps up repeat until VO responds.
+     - minor on the model, serious if the transistors respond a slot later
+     - @C2_FIX@
+     - loop_stability at every corner; the steady trace at ss, 0.72 V, 50 uA in the design notes.
+   * - C3
+     - A falling VBAT ramp (0.86 to 0.72 V in 2 us, 200 uA) lets VO dip to 1.1479 V at ff for a few
+       slots, because steps toward more gain come at most every second slot. The window search gave
+       1.134 V.
+     - minor
+     - None. No row covers a falling ramp, and the dip stays far above the load step's 1.00 V.
+     - recorded here.
+   * - C4
+     - The reset synchroniser runs on the hold gate's clock. A runt on rst_n that clears only its
+       first stage waited for the next code step, which at code 31 with no load never comes, and then
+       reset the controller while VO was at 1.2 V.
+     - minor
+     - The hold gate also opens while the first stage is low, so the reset follows within one slot.
+     - ctrl_reset (a forced runt on the first stage at code 31 with every decision a skip must reset
+       the controller within three slots).
+   * - C5
+     - The ctrl_path bench copied a path from history_q[3], which no longer exists. The routed
+       netlist's longest register path is now 2.32 ns (armed_q into phase_q), shorter than the copy.
+     - minor
+     - @C5_FIX@
+     - logic_path_slot.
+   * - C6
+     - The model's parameter files of the review carried the 32.1 kohm stand-in of the old controller.
+       With 74.1 kohm the settled codes at 0.72 V, 50 uA rise by about 3 and the ramp at ff settles by
+       9.40 us instead of 9.96 us.
+     - minor
+     - The model bench takes the stand-in from the netlist in every CI run.
+     - model rows at every corner.
