@@ -15,13 +15,15 @@ save v(vo) v(xdut.xs0.xcell.top) v(xdut.xs1.xcell.top) v(xdut.xs2.xcell.top) v(x
 + v(xdut.xs0.wt) v(xdut.xs1.wt) v(xdut.xs2.wt) v(xdut.xs3.wt)
 + v(xdut.xs0.wo) v(xdut.xs1.wo) v(xdut.xs2.wo) v(xdut.xs3.wo)
 + v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
-tran 50n 11u
+tran 50n 12u
 
-* windows: 0.72 V from 4.6 to 6 us after the start from VBAT, ramp from 6 to 8 us, 0.86 V from 9.5 to 11 us
+* windows: 0.72 V from 4.6 to 6 us after the start from VBAT, ramp from 6 to 8 us, 0.86 V from 10.5 to 12 us
+* The search climbs about one code every second slot at 200 uA, so the code can still move until about
+* 10.2 us at ss, and the 0.86 V window starts 2.5 us after the ramp.
 meas tran low_max max v(vo) from=4.6u to=6u
 meas tran low_min min v(vo) from=4.6u to=6u
-meas tran high_max max v(vo) from=9.5u to=11u
-meas tran high_min min v(vo) from=9.5u to=11u
+meas tran high_max max v(vo) from=10.5u to=12u
+meas tran high_min min v(vo) from=10.5u to=12u
 let ripple_low_mv = 1000 * (low_max - low_min)
 let ripple_high_mv = 1000 * (high_max - high_min)
 let ripple_change_mv = abs(ripple_high_mv - ripple_low_mv)
@@ -49,12 +51,12 @@ print ripple_low_mv ripple_high_mv ripple_change_mv vtop_peak vwell_peak
 linearize v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
 let code = (v(xdut.c0) gt 0.6) + 2*(v(xdut.c1) gt 0.6) + 4*(v(xdut.c2) gt 0.6) + 8*(v(xdut.c3) gt 0.6) + 16*(v(xdut.c4) gt 0.6)
 let low_code = code[92,120]
-let high_code = code[190,220]
+let high_code = code[210,240]
 let code_span_low = vecmax(low_code) - vecmin(low_code)
 let code_span_high = vecmax(high_code) - vecmin(high_code)
 print code_span_low code_span_high
 
-* code across the ramp, every 0.5 us from 6 to 11 us
+* code across the ramp, every 0.5 us from 6 to 10.5 us, and at the end of each window
 let code_6u0 = code[120]
 let code_6u5 = code[130]
 let code_7u0 = code[140]
@@ -64,7 +66,8 @@ let code_8u5 = code[170]
 let code_9u0 = code[180]
 let code_9u5 = code[190]
 let code_10u0 = code[200]
-let code_11u0 = code[220]
-print code_6u0 code_6u5 code_7u0 code_7u5 code_8u0 code_8u5 code_9u0 code_9u5 code_10u0 code_11u0
+let code_10u5 = code[210]
+let code_12u0 = code[240]
+print code_6u0 code_6u5 code_7u0 code_7u5 code_8u0 code_8u5 code_9u0 code_9u5 code_10u0 code_10u5 code_12u0
 .endc
 .end
