@@ -101,7 +101,7 @@ blocks schematic. 29 samples ran to the end. Sample 27 stopped with "timestep to
 Every one of the 29 is inside 1.15 to 1.25 V, 40 mV of ripple, 50% efficiency and 4 codes of span.
 
 That run predates the controller's flow, when the controller's stand-in on VO was 72 kohm (20 uW); it
-has not been repeated with the 32.1 kohm of the routed controller.
+has not been repeated with the routed controller's stand-in or the firing-level search.
 
 ### Model sweep
 
@@ -118,7 +118,8 @@ failed.
 | ff | 1.1976 to 1.2031 V | 18.9 to 27.2 mV | 0 to 27 | 5.0 / 23.1 / 60.3% | 7.8 / 21.8 / 35.6% |
 
 Efficiency at light load is low, because every fire empties the array's charge to ground and the
-controller's 44.8 uW is a large part of a light load. This is the limitation that noload_power shows.
+controller's 44.8 uW of that commit is a large part of a light load. The sweep has not been repeated
+with the firing-level search and the 74.4 kohm stand-in.
 
 ## CI cost
 
@@ -181,21 +182,23 @@ and no cell keeps a code of its own.
 
 The comparator is strobed with the clock. Its latched low decision (VO/2 below VREF) stacks the armed
 cell within the same slot, and the controller then arms the next cell in the ring, which has shared in
-that slot. The code search counts fires in windows of 16 slots. It holds while the count is 9 to 11,
-steps the code by one once a window outside that band, and steps every slot when the last 8 slots hold
-8 fires (more gain) or at most 2 (less gain), but at most once every three slots, because a new code
-reaches VO four to five slots after it is set. After RST_N the code is 31, the lowest gain, and the
-precharge switch holds VO at VBAT.
+that slot. The code search keeps a firing level in 4 bits. A fire adds 3 and a skip takes 5, so the
+level holds still where five slots in eight fire, and it saturates at 0 and 15. When the level reaches
+14 the code steps down (more gain) and the level restarts at 8, so steps toward more gain come at most
+every second slot, because a new code reaches VO four to five slots after it is set. In every slot in
+which the level falls to 1 or below the code steps up (less gain). No step is asked toward an end that
+the code has reached. After RST_N the code is 31, the lowest gain, and the precharge switch holds VO at
+VBAT.
 
 | Block | Contents |
 |---|---|
 | pumpcell | CFLY of 74 MIM units (100.3 pF), array of 31 units (bits of 1, 2, 4, 8 and 16 units), every unit 30 um square (1.355 pF), six main switches, five selects, bus reset, well selectors for the two top-plate PMOS switches; drawn in Magic, 645.8 um by 324.4 um |
-| pumpdrv | input inverters, state decode, break-before-make gating, tapered drivers from VO and from the two wells, 25 fF MIM on two inner nodes that were kicked below ground |
-| comparator | dynamic preamplifier with a current-limiting tail and a 2 um by 4 um input pair, StrongARM latch, SR latch, FIRE gate held back 2 ns after the strobe |
+| pumpdrv | input inverters, state decode, break-before-make gating, tapered drivers from VO and from the two wells, 25 fF MIM on two inner nodes that were kicked below ground, estimated wire loads |
+| comparator | dynamic preamplifier with a current-limiting tail, a 2 um by 4 um input pair and cascodes to its outputs, StrongARM latch, SR latch, FIRE gate held back 2 ns after the strobe |
 | divider | two 1.3 Mohm rhigh resistors with MIM speed-up capacitors |
 | precharge | 240 um PMOS from VBAT to VO, well and gate off-level on VO, pull-down drive from VBAT |
 | decap | 800 pF of MIM on VO |
-| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 16-slot fire count, 8-slot history written in place, fast-step hold-off, code register; four of the kit's clock gates (sg13g2_lgcp_1) clock the registers that hold in most slots; 30 flip-flops, routed by the stock OpenROAD flow |
+| cahrex_ctrl | reset synchroniser, strobe gate, ring of four cells, 4-bit firing level held in Gray code, code register; the kit's clock gate (sg13g2_lgcp_1) clocks the registers that hold in most slots and one kept kit buffer the seven on the free clock; 16 flip-flops, routed by the stock OpenROAD flow |
 | cahrex_model | real-number model of the four cells, slot by slot, with the comparator, the divider, the source and the load, run in Icarus around the controller's RTL |
 
 ## Simulation set-up
@@ -209,14 +212,16 @@ it simulates it. The other analog blocks are simulated as transistors with estim
 load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator,
 behind XSPICE bridges with 100 ps edges, and each of its outputs passes through the kit's sg13g2_buf_1
 supplied from VO, so levels and edges follow VO during start-up. The controller's supply current is
-not simulated from its gates: a 32.1 kohm resistor from VO to ground draws the 44.8 uW that the flow
+not simulated from its gates: a 74.4 kohm resistor from VO to ground draws the 19.36 uW that the flow
 reports for the routed controller at the typical corner (activity of an Icarus run of the routed
-netlist in which five of every eight slots fire). The kit's check of the sg13_lv terminal-pair
+netlist in which five of every eight slots fire), and the noload bench sets it to 117.7 kohm for the
+12.23 uW of the flow's no-load activity (one fire in eight, code at 31). The runs use reltol 2e-4,
+xtrtol 3 and KLU, because ngspice otherwise cuts trtol to 1 whenever XSPICE devices are present. The kit's check of the sg13_lv terminal-pair
 limits (1.6 V) is switched on in every run (spice/device_limits.lib sets SWSOA after the model
 libraries), and the start-up and VBAT ramp benches count its warnings. The load is 400 pF of MIM and a
 resistor of 1.2 V over the load current. The benches feed VBAT through 10 ohm and CLK, RST_N and VREF
 through 1 kohm. The steady bench starts with VO precharged to VBAT and the code from reset, runs 6 us
-and measures from 4.4 us.
+and measures from 4.4 us. The VBAT ramp bench runs 12 us and measures its 0.86 V ripple from 10.5 us.
 
 ## Files
 
