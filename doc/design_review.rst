@@ -193,7 +193,7 @@ covers them:
      - One 4-bit firing level, held as a Gray-coded count with a top bit, replaces the slot counter,
        the 16-slot count and the 8-slot history. The flow builds no balancing buffers and no port
        buffers, and one kept kit buffer drives the seven registers on the free clock. The routed
-       controller draws @CTRL_POWER@ (design notes, Controller power within budget).
+       controller draws 19.36 uW at the set point and 12.23 uW with the no-load decisions (ctrl_flow, commit fbbbe9e) (design notes, Controller power within budget).
      - ctrl_power; noload_power.
    * - L8a
      - The flow took its power from a run with the code held, but with no load the code sits at 31
@@ -218,16 +218,16 @@ covers them:
      - The firing level steps the code whenever it leaves its bounds, toward more gain at most every
        second slot and toward less gain in every slot (design notes, Search too slow for the
        benches' windows). On the model at ff the code settles at 31 by 10 us and the ripple change is
-       1.4 mV. @VBAT_FF@
+       1.4 mV. On transistors at ff (vbatstep bench, commit 7a1b3e0, pump cell extracted, other blocks schematic) the code reads 0 at 6.5 us, 14 at 8 us, 30 at 9.5 us and 31 from 10 us, and the ripple change is 0.61 mV.
      - ripple_change and loop_stability at every corner; the vbatstep bench prints the code across
        the ramp and its span in each window.
    * - L11
-     - @L11_CASE@
+     - The comparator's preamplifier drove its outputs DIP and DIM to about 1.76 V when the tail turned on at each strobe, past the kit's 1.6 V terminal-pair limits, which the start-up and VBAT ramp runs counted as 14,681 to 74,494 warnings.
      - serious
-     - @L11_FIX@
+     - Cascodes MCP and MCM, with their gates on VO, stand between the input pair and DIP and DIM, and gate capacitors from the pair's drains to TAIL hold those drains down (design notes, Preamplifier outputs above VO). DIP peaks at 1.29 V at ss and the offset sigma is 2.55 mV. The start-up run at ss went from 36,951 warnings to 698, none on the preamplifier. The rest, the solver's iterates in the first 2 us and the drivers' share gates, stay listed.
      - device_limits_startup and device_limits_vbatstep; comparator_offset_sigma.
    * - L12
-     - @L12_CASE@
+     - CI took 80 minutes and 574 CPU minutes on 8 cores, and 110 minutes for the same commit a few hours later, against the 120 that a run may take. The runs were packed well, so the time lay in the work itself, about 270 us of whole-pump transient at about 95 CPU seconds per simulated microsecond.
      - serious
      - @L12_FIX@
      - CI wall time, CPU minutes and CPU seconds per simulated microsecond in the README.
@@ -255,7 +255,7 @@ and some in Icarus alone. No binding row failed on the model. The findings:
        2 us ramp. The code still moves in the 9.5 to 11 us window: span 4 at ff (31 from 9.96 us),
        5 at ss. The ripple change on the model is 1.4 mV at ff, 2.1 mV at tt and 3.2 mV at ss.
      - minor
-     - @C1_FIX@
+     - The vbatstep bench's 0.86 V window moved from 9.5 to 11 us to 10.5 to 12 us, which adds 1 us to each of the three ramp runs, about 3.5 CPU minutes of CI at 70 CPU seconds per simulated microsecond. The bench prints the code's span in each window and the code every 0.5 us across the ramp.
      - ripple_change; the code span of each window, printed by the vbatstep bench.
    * - C2
      - With the code delayed by one more slot than the model's own latency, the code limit-cycles
@@ -263,7 +263,7 @@ and some in Icarus alone. No binding row failed on the model. The findings:
        window search held a span of 0 to 1 at every delay up to four slots. A step up keeps the level
        at its floor, so steps up repeat until VO responds.
      - minor on the model, serious if the transistors respond a slot later
-     - @C2_FIX@
+     - None in the search, because the restart that would cure it slows the ramp's climb (span 5 and 11.5 mV at ff on the model). On transistors at ss, VBAT 0.72 V and 50 uA (the steady deck run to 15 us outside CI, commit 7a1b3e0) the code stays within 2 codes from 5 to 15 us and ends at 17.
      - loop_stability at every corner; the steady trace at ss, 0.72 V, 50 uA in the design notes.
    * - C3
      - A falling VBAT ramp (0.86 to 0.72 V in 2 us, 200 uA) lets VO dip to 1.1479 V at ff for a few
