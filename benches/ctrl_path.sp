@@ -1,4 +1,4 @@
-cahrex controller logic at low supply: kit flip-flop reset and the longest register path
+cahrex controller logic at low supply: kit flip-flop reset and the longest register paths
 .param vlow=0.70
 
 * supplies
@@ -27,60 +27,90 @@ rdrun vdd drun 1k
 xregrun qrun qnrun clkrun drun resetrun vdd 0 sg13g2_dfrbp_1
 xqrun qrunload qrun vdd 0 sg13g2_inv_1
 
-* longest register path
-* Copy of the slow-corner critical register path of the routed cahrex_ctrl (ctrl_flow), from history_q[3]
-* through the count of the decision history, the fast-step compare and the code step into code[2]
-* (8 gates). An inverter on the launch flop's Q feeds its D, so rising and falling launches alternate,
-* at the cost of one inverter input more on Q. Side inputs are tied to levels that pass the edge, every
-* net carries the other gate inputs that it drives in the routed netlist, and each net's wire capacitance
-* is the flow's extracted figure.
+* longest register paths
+* Copies of two register paths of the routed cahrex_ctrl (ctrl_flow) at the slow corner. The critical one
+* starts at armed_q, which only changes once after each release, so the longest path that starts at a
+* register changing while the pump runs (top_q through the code step into code[2]) is copied as well and
+* the longer of the two is timed. Both launch flops share one clock here, while the routed armed_q takes
+* the hold gate's clock. An inverter on each launch flop's Q feeds its D, so rising and falling launches
+* alternate, at the cost of one inverter input more on Q. Side inputs are tied to levels that pass the
+* edge, every net carries the other gate inputs that it drives in the routed netlist, and each net's wire
+* capacitance is the flow's extracted figure.
 vclk clksrc 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n)
 rclk clksrc clk 100
-xlaunch history clk launchd vdd vdd 0 sg13g2_dfrbpq_1
-xtoggle launchd history vdd 0 sg13g2_inv_1
-xpath1 n1 0 history vdd 0 sg13g2_xnor2_1
-xpath2 n2 0 n1 vdd 0 sg13g2_xor2_1
-xpath3 n3 0 n2 vdd 0 sg13g2_xnor2_1
-xpath4 n4 0 0 vdd n3 0 vdd 0 sg13g2_a221oi_1
-xpath5 n5 vdd n4 0 0 0 vdd 0 sg13g2_a221oi_1
-xpath6 n6 0 n5 0 vdd 0 sg13g2_nor3_2
-xpath7 n7 n6 vdd 0 0 0 vdd 0 sg13g2_a221oi_1
-xpath8 d n7 vdd vdd vdd 0 sg13g2_nand3b_1
-xcapture q clk d vdd vdd 0 sg13g2_dfrbpq_1
-xqload qload q vdd 0 sg13g2_inv_1
 
-* fan-out along the path
-xload1 open1 history vdd 0 sg13g2_buf_1
-xload2 open2 0 n1 0 vdd 0 sg13g2_mux2_2
-xload3 open3 0 0 n2 vdd 0 sg13g2_mux2_2
-xload4 open4 0 n2 0 vdd 0 sg13g2_o21ai_1
-xload5 open5 0 n2 vdd 0 sg13g2_xor2_1
-xload6 open6 0 0 n3 vdd 0 sg13g2_o21ai_1
-xload7 open7 0 n3 0 vdd 0 sg13g2_o21ai_1
-xload8 open8 0 n3 0 vdd 0 sg13g2_o21ai_1
-xload9 open9 0 n4 0 0 vdd 0 sg13g2_a22oi_1
-xload10 open10 0 0 0 n4 vdd 0 sg13g2_and4_2
-xload11 open11 0 n5 0 0 vdd 0 sg13g2_or4_2
-xload12 open12 0 n5 0 0 vdd 0 sg13g2_nor4_1
-xload13 open13 n6 0 vdd 0 sg13g2_or2_1
-xload14 open14 0 n6 0 0 vdd 0 sg13g2_nand4_1
-xload15 open15 n6 0 0 vdd 0 sg13g2_mux2_1
-xload16 open16 0 0 0 n6 0 vdd 0 sg13g2_a221oi_1
-xload17 open17 n6 0 0 vdd 0 sg13g2_a21oi_1
+* armed_q into phase_q[0] (6 gates)
+xarmed armed clk armedd vdd vdd 0 sg13g2_dfrbpq_1
+xarmedtoggle armedd armed vdd 0 sg13g2_inv_1
+xarmed1 a1 0 armed vdd 0 sg13g2_nand2b_2
+xarmed2 a2 a1 vdd 0 sg13g2_inv_1
+xarmed3 a3 vdd a2 0 vdd 0 sg13g2_a21oi_1
+xarmed4 a4 0 a3 vdd vdd 0 sg13g2_o21ai_1
+xarmed5 a5 0 a4 vdd vdd 0 sg13g2_o21ai_1
+xarmed6 da vdd a5 0 vdd 0 sg13g2_a21oi_1
+xarmedcapture qa clk da vdd vdd 0 sg13g2_dfrbpq_1
+xarmedqload qaload qa vdd 0 sg13g2_inv_1
+
+* top_q into code[2] (6 gates)
+xtop top clk topd vdd vdd 0 sg13g2_dfrbpq_1
+xtoptoggle topd top vdd 0 sg13g2_inv_1
+xtop1 t1 top vdd 0 sg13g2_buf_1
+xtop2 t2 t1 vdd vdd vdd 0 sg13g2_and3_1
+xtop3 t3 vdd vdd vdd t2 vdd 0 sg13g2_nand4_1
+xtop4 t4 vdd t3 vdd 0 sg13g2_xnor2_1
+xtop5 dt 0 0 t4 vdd 0 vdd 0 sg13g2_a221oi_1
+xtopcapture qt clk dt vdd vdd 0 sg13g2_dfrbpq_1
+xtopqload qtload qt vdd 0 sg13g2_inv_1
+
+* fan-out along the armed_q path
+xaload1 aopen1 armed 0 0 vdd 0 sg13g2_nand3_1
+xaload2 aopen2 armed vdd 0 sg13g2_buf_1
+xaload3 aopen3 0 armed 0 vdd 0 sg13g2_and3_1
+xaload4 aopen4 armed 0 0 0 vdd 0 sg13g2_and4_1
+xaload5 aopen5 armed 0 vdd 0 sg13g2_nand2_1
+xaload6 aopen6 0 armed vdd 0 sg13g2_nand2b_1
+xaload7 aopen7 armed 0 0 vdd 0 sg13g2_a21oi_1
+xaload8 aopen8 0 a1 0 0 vdd 0 sg13g2_a22oi_1
+xaload9 aopen9 0 a1 0 vdd 0 sg13g2_nor3_1
+xaload10 aopen10 0 a1 0 vdd 0 sg13g2_o21ai_1
+xaload11 aopen11 0 a1 vdd 0 sg13g2_nand2_1
+xaload12 aopen12 0 a1 0 vdd 0 sg13g2_nor3_1
+xaload13 aopen13 clk a2 vdd vdd 0 sg13g2_dfrbpq_1
+xaload14 aopen14 0 0 a2 vdd 0 sg13g2_mux2_1
+xaload15 aopen15 0 a2 0 vdd 0 sg13g2_o21ai_1
+xaload16 aopen16 0 a2 vdd 0 sg13g2_nand2_1
+
+* fan-out along the top_q path
+xtload1 topen1 top 0 0 vdd 0 sg13g2_o21ai_1
+xtload2 topen2 0 0 top vdd 0 sg13g2_a21o_1
+xtload3 topen3 top 0 0 0 vdd 0 sg13g2_a22oi_1
+xtload4 topen4 0 0 top vdd 0 sg13g2_a21oi_1
+xtload5 topen5 top 0 0 vdd 0 sg13g2_nand3_1
+xtload6 topen6 t1 0 0 vdd 0 sg13g2_nor3_1
+xtload7 topen7 t1 0 0 vdd 0 sg13g2_nor3_1
+xtload8 topen8 t1 0 0 vdd 0 sg13g2_a21oi_1
+xtload9 topen9 t1 0 vdd 0 sg13g2_nor2_2
+xtload10 topen10 0 t2 vdd 0 sg13g2_and2_1
+xtload11 topen11 0 t3 0 vdd 0 sg13g2_a21oi_1
+xtload12 topen12 0 t3 vdd 0 sg13g2_nand2_1
 
 * wire loads
-xwhistory history 0 cparasitic C=2.5f
-xwn1 n1 0 cparasitic C=0.9f
-xwn2 n2 0 cparasitic C=8.2f
-xwn3 n3 0 cparasitic C=5.7f
-xwn4 n4 0 cparasitic C=3.3f
-xwn5 n5 0 cparasitic C=3.3f
-xwn6 n6 0 cparasitic C=8.0f
-xwn7 n7 0 cparasitic C=0.7f
-xwd d 0 cparasitic C=3.2f
+xwarmed armed 0 cparasitic C=9.1f
+xwa1 a1 0 cparasitic C=6.4f
+xwa2 a2 0 cparasitic C=8.4f
+xwa3 a3 0 cparasitic C=0.8f
+xwa4 a4 0 cparasitic C=1.6f
+xwa5 a5 0 cparasitic C=1.1f
+xwda da 0 cparasitic C=0.8f
+xwtop top 0 cparasitic C=8.0f
+xwt1 t1 0 cparasitic C=5.7f
+xwt2 t2 0 cparasitic C=2.7f
+xwt3 t3 0 cparasitic C=4.8f
+xwt4 t4 0 cparasitic C=0.6f
+xwdt dt 0 cparasitic C=0.8f
 
 .control
-save vdd clk d q clklow qlow clkrun qrun
+save vdd clk da dt qa qt clklow qlow clkrun qrun
 tran 10p 360n
 meas tran supply find v(vdd) at=20n
 let half = supply / 2
@@ -99,16 +129,20 @@ let run_ok = (qrun_set gt 0.9 * supply) and (qrun_reset lt 0.1 * supply) and (qr
 let dff_reset_ok = low_ok and run_ok
 print dff_reset_ok
 
-* path delay, one rising and one falling launch
-meas tran path_first trig v(clk) val=$&half rise=4 targ v(d) val=$&half td=175n cross=1
-meas tran path_second trig v(clk) val=$&half rise=5 targ v(d) val=$&half td=225n cross=1
-let path_ns = 1e9 * max(path_first, path_second)
+* path delays, one rising and one falling launch each
+meas tran armed_first trig v(clk) val=$&half rise=4 targ v(da) val=$&half td=175n cross=1
+meas tran armed_second trig v(clk) val=$&half rise=5 targ v(da) val=$&half td=225n cross=1
+meas tran top_first trig v(clk) val=$&half rise=4 targ v(dt) val=$&half td=175n cross=1
+meas tran top_second trig v(clk) val=$&half rise=5 targ v(dt) val=$&half td=225n cross=1
+let path_armed_ns = 1e9 * max(armed_first, armed_second)
+let path_top_ns = 1e9 * max(top_first, top_second)
+let path_ns = max(path_armed_ns, path_top_ns)
 
 * The setup time is the largest entry of the D setup tables of sg13g2_dfrbpq_1 in the kit's slow Liberty
 * (sg13g2_stdcell_slow_1p08V_125C.lib, 0.83 ns). The kit has no Liberty below 1.08 V, so the figure is
 * optimistic at 0.72 V.
 let setup_ns = 0.83
 let slot_slack_ns = 50 - path_ns - setup_ns
-print path_ns slot_slack_ns
+print path_armed_ns path_top_ns path_ns slot_slack_ns
 .endc
 .end

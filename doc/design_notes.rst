@@ -743,12 +743,16 @@ Activity run with three fires in eight
   sg13g2_buf_1.
 
 Critical path after the hold-off
-  The ctrl_path bench copied a 14-gate path from armed_q into code[4], taken from a netlist that was
-  synthesised before the fast-step hold-off was added. It now copies the slow-corner critical register
-  path of the routed netlist, 8 gates from history_q[3] through the history's fire count and the
-  fast-step compare into code[2], with each net's other gate inputs and its extracted wire capacitance.
-  The path takes 14.0, 5.5 and 2.7 ns at ss, tt and ff, which leaves 35.1, 43.7 and 46.5 ns of the slot
-  (kit cells as transistors, one run each).
+  The ctrl_path bench first copied a path from a netlist that was synthesised before the fast-step
+  hold-off, and then the path from history_q[3] into code[2], which went with the window search. It now
+  copies two register paths of the routed netlist of the firing-level search. The slow-corner critical
+  path runs from armed_q through the fire decode and the level's next count into phase_q[0] (6 gates,
+  47.58 ns of setup slack in OpenSTA). Because armed_q changes only once after each release, the bench
+  also copies the longest path from a register that changes while the pump runs, from top_q through a
+  buffer, the level compare and the code step into code[2] (6 cells, 47.70 ns). Each net carries its
+  other gate inputs and its extracted wire capacitance. With kit cells as transistors at the corner's
+  VBAT, the top_q path is the longer and takes 9.4, 3.6 and 1.8 ns at ss, tt and ff, which leaves 39.8,
+  45.5 and 47.4 ns of the slot. The armed_q path takes 7.2, 3.0 and 1.5 ns (one run each).
 
 Planted controller fault
   The planted slip (tests/faults/ctrl_level_restart.patch) restarts the firing level at 11 instead of
