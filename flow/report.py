@@ -6,6 +6,7 @@ from pathlib import Path
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 SLACK = re.compile(rf"^worst slack (max|min) {NUMBER}$")
+GATE = re.compile(rf"^strobe gate (setup|hold) slack {NUMBER}$")
 TOTAL = re.compile(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%$")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
@@ -54,6 +55,22 @@ def slacks(path, corner):
     return found["max"], found["min"]
 
 
+def strobe_gate(path):
+    found = {}
+    for line in read(path).splitlines():
+        if line.startswith("strobe gate"):
+            match = GATE.match(line.strip())
+            if not match:
+                raise ReportError(f"{path}: unreadable line '{line}'")
+            if match.group(1) in found:
+                raise ReportError(f"{path}: two lines of strobe gate {match.group(1)} slack")
+            found[match.group(1)] = float(match.group(2))
+    for check in ("setup", "hold"):
+        if check not in found:
+            raise ReportError(f"{path}: no strobe gate {check} slack")
+    return min(found.values())
+
+
 def power(path):
     lines = read(path).splitlines()
     if "corner typical" not in lines:
@@ -79,6 +96,8 @@ def main(folder):
         setup, hold = slacks(folder / f"sta_{corner}.log", corner)
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
+    for corner in ("slow", "fast"):
+        figures[f"strobe_gate_slack_{corner}_ns"] = strobe_gate(folder / f"sta_{corner}.log")
     figures["power_uw"] = 1e6 * power(folder / "sta_typical.log")
     figures["power_noload_uw"] = 1e6 * power(folder / "sta_typical_noload.log")
     for name, value in figures.items():

@@ -14,6 +14,8 @@ setup_slack_slow_ns = 7.285
 hold_slack_slow_ns = 0.366
 setup_slack_fast_ns = 8.562
 hold_slack_fast_ns = -0.096
+strobe_gate_slack_slow_ns = 0.587
+strobe_gate_slack_fast_ns = -0.042
 power_uw = 71.71
 power_noload_uw = 14.15
 """
@@ -44,7 +46,8 @@ class FlowReport(unittest.TestCase):
     # known answers
     def test_known_answer(self):
         # drc errors and antenna nets add, each corner keeps its own unequal slacks, the negative hold
-        # slack keeps its sign, and each power is the total of its own activity run in uW
+        # slack keeps its sign, each strobe gate figure is the lower of its corner's setup and hold slack,
+        # and each power is the total of its own activity run in uW
         done = report()
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(done.stdout, KNOWN)
@@ -76,6 +79,19 @@ class FlowReport(unittest.TestCase):
         lines = (CASES / "sta_fast_two_setup.log").read_text().splitlines(keepends=True)
         lines[3], lines[4] = lines[4], lines[3]
         self.assertFails(text=("sta_fast.log", "".join(lines)))
+
+    # the strobe gate's checks must both be there, once each
+    def test_no_strobe_gate(self):
+        self.assertFails(replace=("sta_fast.log", "sta_fast_no_strobe_gate.log"))
+
+    def test_no_strobe_hold(self):
+        self.assertFails(replace=("sta_slow.log", "sta_slow_no_strobe_hold.log"))
+
+    def test_garbled_strobe_slack(self):
+        self.assertFails(replace=("sta_slow.log", "sta_slow_strobe_garbled.log"))
+
+    def test_two_strobe_hold_lines(self):
+        self.assertFails(replace=("sta_fast.log", "sta_fast_two_strobe_hold.log"))
 
     # missing or garbled input
     def test_missing_route(self):
