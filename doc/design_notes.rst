@@ -778,6 +778,17 @@ Critical path after the hold-off
   VBAT, the top_q path is the longer and takes 9.4, 3.6 and 1.8 ns at ss, tt and ff, which leaves 39.8,
   45.5 and 47.4 ns of the slot. The armed_q path takes 7.2, 3.0 and 1.5 ns (one run each).
 
+Strobe gate timing
+  OpenSTA infers no clock-gating check on the kit's and2 that forms STROBE from clk and run_q, so the
+  flow's timing script finds the gate as the only driver of the strobe net and gives it two data
+  checks: run_q must settle before clk rises and must hold until clk has fallen. Multicycle settings
+  move these zero-cycle checks to the next rising edge and to the falling edge that launches run_q. The
+  script stops if the driver is not an and2 between clk and run_q. On the routed netlist of commit
+  c7ebd0c the hold check is the tighter one, at 0.651 ns at the slow corner and 0.21 ns at the fast
+  one, and the setup slack is about 24 ns. Naming the gate as a kit cell in the RTL was tried first,
+  but it changed the synthesis of the rest of the controller and raised the power to 20.17 uW, above
+  the 20 uW budget, so the RTL keeps its plain AND.
+
 Planted controller fault
   The planted slip (tests/faults/ctrl_level_restart.patch) restarts the firing level at 11 instead of
   its middle, 8, after a step down, so one fire reaches the upper bound and the code can step toward
