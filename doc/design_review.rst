@@ -284,7 +284,7 @@ and some in Icarus alone. No binding row failed on the model. The findings:
      - The ctrl_path bench copied a path from history_q[3], which no longer exists. The routed
        netlist's longest register path is now 2.32 ns (armed_q into phase_q), shorter than the copy.
      - minor
-     - @C5_FIX@
+     - The bench now copies two paths of the routed search: armed_q into phase_q[0], the netlist's critical path, which changes only after a release, and top_q into code[2], the longest from a register that changes while the pump runs. The longer takes 9.38 ns at ss and VBAT 0.72 V, which leaves 39.79 ns of the slot (kit cells as transistors, commit d57fca0).
      - logic_path_slot.
    * - C6
      - The model's parameter files of the review carried the 32.1 kohm stand-in of the old controller.
