@@ -858,3 +858,34 @@ Controller power within budget
   The flow now repeats its activity run with one fire in every eight slots and the code at 31, as with
   no load, and reports that power as well. The whole-pump netlist's stand-in is 74.4 kohm, (1.2 V)^2
   over 19.36 uW, and the noload bench sets 117.7 kohm for the 12.23 uW of the no-load decisions.
+
+No-load input power at three VBAT
+  With the firing-level search and the 117.7 kohm stand-in, the noload bench at tt (commit 315ef75 with
+  reltol 2e-4 alone, pump cell extracted, other blocks schematic, one run each) gives 63.4 uW at VBAT
+  0.78 V and 47.6 uW at 0.86 V, with the code at 31 through the whole window, and 285.5 uW at 0.72 V,
+  where the code does not rail but moves between 21 and 28. At 0.72 V the least gain, 1.70 at code 31,
+  leaves too little margin above 1.2 V for the comparator, the divider, the controller and the
+  bottom-plate losses, so the search holds a code in the twenties, and every fire there empties the
+  array's share of CFLY's charge to ground. The row is stated at tt only, and a light-load mode that
+  would remove this loss waits for a review of its own.
+
+Simulation cost
+---------------
+
+Solver tolerance with the controller's XSPICE devices
+  Whenever XSPICE devices are present, ngspice lowers trtol from 7 to 1 unless xtrtol is set, and that
+  doubled the whole pump's time points, which bunch in the 6 ns after each clock rise and about 3 ns
+  around its fall. Device evaluation takes 85 to 88% of the CPU and the linear solver 7 to 9%. On
+  commit 3919183 the steady bench at tt, VBAT 0.78 V and 200 uA (pump cell extracted, other blocks
+  schematic) took 545 CPU seconds with xtrtol 3 and KLU against 712 with KLU alone, with 35,158 accepted
+  time points against 50,267, and mean VO, ripple, efficiency, code span and firing fraction moved by at
+  most 0.06 mV, 0.01 mV, 0.01 pp and nothing. At ss, 0.72 V and 200 uA they moved by at most 0.35 mV
+  and 0.02 pp. With xtrtol 5 the code stepped from 15 to 14 inside the tt window and the ripple rose from
+  21.4 to 48.4 mV, and with xtrtol 7 the efficiency at tt moved by 1.03 pp, so the runs use xtrtol 3
+  and KLU. Bridge edges of 1 ns gave no fewer time points, and a run without the device-limit check took
+  the same CPU, so neither was changed. The load step's least VO at tt moved from 1.1834 to 1.1792 V.
+
+  The larger steps raise the device-limit count, which includes the Newton iterates of the transient.
+  The start-up run at ss, VBAT 0.72 V, gave 15,452 warnings on commit 51885db against 698 on commit
+  a02c607 with reltol alone, and 9,694 of the 15,452 carry 2 to 35 V on a 1.2 V rail, nearly all in the
+  comparator's output latch and DEC driver. The same run settled in 4.01 us with a peak of 1.214 V.
