@@ -881,11 +881,17 @@ Solver tolerance with the controller's XSPICE devices
   time points against 50,267, and mean VO, ripple, efficiency, code span and firing fraction moved by at
   most 0.06 mV, 0.01 mV, 0.01 pp and nothing. At ss, 0.72 V and 200 uA they moved by at most 0.35 mV
   and 0.02 pp. With xtrtol 5 the code stepped from 15 to 14 inside the tt window and the ripple rose from
-  21.4 to 48.4 mV, and with xtrtol 7 the efficiency at tt moved by 1.03 pp, so the runs use xtrtol 3
-  and KLU. Bridge edges of 1 ns gave no fewer time points, and a run without the device-limit check took
-  the same CPU, so neither was changed. The load step's least VO at tt moved from 1.1834 to 1.1792 V.
+  21.4 to 48.4 mV, and with xtrtol 7 the efficiency at tt moved by 1.03 pp. Bridge edges of 1 ns gave
+  no fewer time points, and a run without the device-limit check took the same CPU, so neither was
+  changed. The load step's least VO at tt moved from 1.1834 to 1.1792 V.
 
-  The larger steps raise the device-limit count, which includes the Newton iterates of the transient.
-  The start-up run at ss, VBAT 0.72 V, gave 15,452 warnings on commit 51885db against 698 on commit
-  a02c607 with reltol alone, and 9,694 of the 15,452 carry 2 to 35 V on a 1.2 V rail, nearly all in the
-  comparator's output latch and DEC driver. The same run settled in 4.01 us with a peak of 1.214 V.
+  xtrtol 3 and KLU were taken into the sign-off runs on commit 51885db, with the comparator's cascodes,
+  and were taken out again. In the clean-clone CI run of that commit three runs at tt stopped with
+  "timestep too small" (steady at VBAT 0.72 V and 50 uA at 3.21 us, the VBAT ramp at 4.86 us and no
+  load at 2.51 us), so the run was stopped. Each option alone ran the no-load and the 0.72 V, 50 uA
+  steady decks at tt to the end, but xtrtol 3 moved the no-load input power from 63.4 to 70.6 uW and its
+  mean VO from 1.2034 to 1.2105 V, and KLU alone saves no time (same deck, one run each). The larger steps
+  also raised the device-limit count, which includes the Newton iterates of the transient: the start-up
+  run at ss, VBAT 0.72 V, gave 15,452 warnings with both options against 698 with reltol alone, and
+  9,694 of the 15,452 carry 2 to 35 V on a 1.2 V rail, nearly all in the comparator's output latch and
+  DEC driver. The sign-off runs therefore keep reltol 2e-4 alone.

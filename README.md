@@ -215,8 +215,7 @@ supplied from VO, so levels and edges follow VO during start-up. The controller'
 not simulated from its gates: a 74.4 kohm resistor from VO to ground draws the 19.36 uW that the flow
 reports for the routed controller at the typical corner (activity of an Icarus run of the routed
 netlist in which five of every eight slots fire), and the noload bench sets it to 117.7 kohm for the
-12.23 uW of the flow's no-load activity (one fire in eight, code at 31). The runs use reltol 2e-4,
-xtrtol 3 and KLU, because ngspice otherwise cuts trtol to 1 whenever XSPICE devices are present. The kit's check of the sg13_lv terminal-pair
+12.23 uW of the flow's no-load activity (one fire in eight, code at 31). The runs use reltol 2e-4. The kit's check of the sg13_lv terminal-pair
 limits (1.6 V) is switched on in every run (spice/device_limits.lib sets SWSOA after the model
 libraries), and the start-up and VBAT ramp benches count its warnings. The load is 400 pF of MIM and a
 resistor of 1.2 V over the load current. The benches feed VBAT through 10 ohm and CLK, RST_N and VREF
