@@ -800,8 +800,9 @@ Ripple change at ff with the controller's load
   The clean-clone CI run of commit 31f3299, the first with the controller's stand-in at 32.1 kohm in
   every whole-pump bench, gave a ripple change of 15.38 mV at ff across the VBAT ramp against the
   specification's 15 mV (12.1 mV at tt and 7.7 mV at ss). The same bench gave 12.0 mV at ff with the
-  72 kohm stand-in (commit cc2d15a). The cause has not been analysed and no fix has been tried, so the
-  row is listed with its figure.
+  72 kohm stand-in (commit cc2d15a). The cause was the window search's slow climb after the ramp, so
+  the 0.86 V window measured codes far below the settled one (entry Search too slow for the benches'
+  windows).
 
 Controller fault voided by its own report
   In the clean-clone CI run of commit 31f3299 the planted controller slip made ctrl_bench count 917
@@ -890,7 +891,8 @@ Solver tolerance with the controller's XSPICE devices
   "timestep too small" (steady at VBAT 0.72 V and 50 uA at 3.21 us, the VBAT ramp at 4.86 us and no
   load at 2.51 us), so the run was stopped. Each option alone ran the no-load and the 0.72 V, 50 uA
   steady decks at tt to the end, but xtrtol 3 moved the no-load input power from 63.4 to 70.6 uW and its
-  mean VO from 1.2034 to 1.2105 V, and KLU alone saves no time (same deck, one run each). The larger steps
+  mean VO from 1.2034 to 1.2105 V (one run each), and KLU alone saved no time on the steady deck at tt
+  (712 against 698 CPU seconds). The larger steps
   also raised the device-limit count, which includes the Newton iterates of the transient: the start-up
   run at ss, VBAT 0.72 V, gave 15,452 warnings with both options against 698 with reltol alone, and
   9,694 of the 15,452 carry 2 to 35 V on a 1.2 V rail, nearly all in the comparator's output latch and

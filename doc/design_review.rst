@@ -229,7 +229,14 @@ covers them:
    * - L12
      - CI took 80 minutes and 574 CPU minutes on 8 cores, and 110 minutes for the same commit a few hours later, against the 120 that a run may take. The runs were packed well, so the time lay in the work itself, about 270 us of whole-pump transient at about 95 CPU seconds per simulated microsecond.
      - serious
-     - @L12_FIX@
+     - The locked file lists the longest rows first, so the VBAT ramps start at once. The time points were
+       traced in one steady run: device evaluation takes 85 to 88% of the CPU, the linear solver 7 to
+       9%, and the points bunch in the 6 ns after each clock rise, because ngspice lowers trtol to 1
+       whenever XSPICE devices are present. Three attempts were made: xtrtol 3 with KLU (a quarter less
+       CPU, but three tt runs of the clean-clone CI stopped with "timestep too small" and the no-load
+       power moved by 7 uW, so it was taken out), bridge edges of 1 ns (no fewer points) and a run
+       without the device-limit check (no less CPU). The floor is the locked rows' whole-pump
+       transient at about 160 CPU seconds per simulated microsecond in the closing clean-clone run (724 CPU minutes and 97 minutes of wall time for 272 us, commit ea9f7f1), and the README states it.
      - CI wall time, CPU minutes and CPU seconds per simulated microsecond in the README.
 
 Review of the firing-level search

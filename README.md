@@ -31,58 +31,71 @@ skips the armed cell in every slot.
 
 ## Results
 
-The figures are from a clean-clone run of `.ci/run` on commit 31f3299 (2026-12-24), with the solver at
-reltol 2e-4 and the controller's stand-in on VO at 32.1 kohm, which draws the 44.8 uW that the flow
-reports for the routed controller. It took 101 minutes (6066 s) on 8 cores, 95 of them in the spec
-check of signoff/cahrex.toml, and ended SIGNOFF FAIL for two reasons. One row that signoff/pending did
-not yet list missed: ripple_change at ff gave 15.38 mV against 15 mV (12.0 mV with the earlier 72 kohm
-stand-in). The planted controller fault was not counted as caught, because the controller bench
-reported each failed check on a line that began with "error:", which voids a run, so the faulty run
-gave 917 failures but no value. The commits after it list the row and print those lines as "miss:";
-the fault's run then gives ctrl_bench 917 failures (signoff sim on a patched copy). Every other failed
-item was listed, and the pumpdrv and comparator faults were caught. `make test` stops at the first
-configuration that fails, so signoff/pumpcell.toml was run on its own afterwards in the same clone
-and ended SIGNOFF PASS, with its layout fault caught. The pump cell is extracted in all four slices (Magic, capacitance only,
-fingers merged) and every other block is the schematic, so each whole-pump figure is labelled
-extracted. Each row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V
-70 C) and the points it is run at.
+The figures are from the closing clean-clone run of `.ci/run` on commit ea9f7f1 (2026-12-24, empty
+HOME, 8 cores), with the solver at reltol 2e-4 and the controller's stand-in on VO at 74.4 kohm for the
+19.36 uW that the flow reports (117.7 kohm for the 12.23 uW of its no-load activity in the noload
+bench). The spec check of signoff/cahrex.toml ended SIGNOFF OPEN: 62 of 64 items passed, and the two
+that failed, device_limits_startup and device_limits_vbatstep, are listed in signoff/pending.
+All three planted faults of signoff/cahrex.toml were caught, and signoff/pumpcell.toml ended SIGNOFF PASS with its layout fault caught. The pump cell is extracted in all four slices (Magic, capacitance only, fingers
+merged) and every other block is the schematic, so each whole-pump figure is labelled extracted. Each
+row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the
+point where it occurs.
 
 | Row | Limit | Worst | View | Where | Status |
 |---|---|---|---|---|---|
-| startup_settle | at most 10 us | 4.86 us | extracted | ss | met |
-| startup_peak | at most 1.30 V | 1.213 V | extracted | tt | met |
-| startup_release_level | at least 0.71 V | 0.7141 V | extracted | ss | met |
-| vo_mean_low, vo_mean_high | 1.15 to 1.25 V | 1.200 to 1.207 V | extracted | ss, ff | met |
-| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.193 to 1.211 V | extracted | tt | met |
-| ripple_vbat_low | at most 40 mV | 34.3 mV | extracted | ss | met |
-| ripple_vbat_high | at most 40 mV | 26.2 mV | extracted | ff | met |
-| ripple_change | at most 15 mV | 15.38 mV | extracted | ff | missed, listed |
-| efficiency | at least 50% | 54.3% | extracted | ss | met |
-| efficiency_stretch | at least 65% | 58.8% | extracted | tt | missed (stretch, printed) |
-| loop_stability | at most 4 codes | 2 codes | extracted | tt, 0.72 V, 50 uA | met |
-| firing_fraction_slow | at most 0.83 | 0.8125 | extracted | ss | met |
-| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.124 V | extracted | tt | missed (stretch, printed) |
-| top_plate_peak, well_peak | at most 1.6 V | 1.374 V | extracted | ff | met |
-| device_limits_startup | 0 warnings | 35,404 | extracted | ss | missed, listed |
-| device_limits_vbatstep | 0 warnings | 74,494 | extracted | ss | missed, listed |
-| loadstep_droop | at least 1.00 V | 1.183 V | extracted | tt | met |
+| startup_settle | at most 10 us | 4.02 us | extracted | ss | met |
+| startup_peak | at most 1.30 V | 1.216 V | extracted | tt | met |
+| startup_release_level | at least 0.71 V | 0.7147 V | extracted | ss | met |
+| vo_mean at the four points | 1.15 to 1.25 V | 1.201 to 1.207 V | extracted | every corner | met |
+| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.195 to 1.213 V | extracted | tt | met |
+| ripple_vbat_low | at most 40 mV | 23.0 mV | extracted | ff | met |
+| ripple_vbat_high | at most 40 mV | 23.5 mV | extracted | ff | met |
+| ripple_change | at most 15 mV | 3.36 mV | extracted | ss | met |
+| efficiency | at least 50% | 62.8% | extracted | tt | met |
+| efficiency_stretch | at least 65% | 62.8% | extracted | tt | missed (stretch, printed) |
+| loop_stability | at most 4 codes | 2 codes | extracted | 0.72 V, 50 uA | met |
+| firing_fraction_slow | at most 0.83 | 0.6875 | extracted | ss | met |
+| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.1503 V | extracted | tt | met (stretch, printed) |
+| top_plate_peak, well_peak | at most 1.6 V | 1.339 V | extracted | ss | met |
+| device_limits_startup | 0 warnings | 2,373 | extracted | tt | missed, listed |
+| device_limits_vbatstep | 0 warnings | 6,353 | extracted | ff | missed, listed |
+| loadstep_droop | at least 1.00 V | 1.164 V | extracted | ss | met |
 | loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | extracted | every corner | met |
-| noload_power | at most 100 uW | 179.2 uW | extracted | tt | missed, listed |
-| function_typical_low, function_typical_high | 1.15 to 1.25 V | 1.201 V | extracted | tt | met |
-| model_agreement | at most 3 pp | 2.11 pp | model against extracted | tt | met |
-| model_vo_mean (4 points) | 1.15 to 1.25 V | 1.1989 to 1.2060 V | model | ss, ff | met |
-| model_code_span (4 points) | at most 4 codes | 1 code | model | ss, 0.86 V, 200 uA | met |
+| noload_power | at most 100 uW | 63.4 uW | extracted | tt | met |
+| model_agreement | at most 3 pp | 1.72 pp | model against extracted | ss | met |
+| model_vo_mean (4 points) | 1.15 to 1.25 V | 1.1988 to 1.2063 V | model | ss, ff | met |
+| model_code_span (4 points) | at most 4 codes | 2 codes | model | tt, 0.72 V, 200 uA | met |
 | ctrl_bench | 0 failures | 0 | model and RTL (Icarus) | | met |
 | ctrl_reset | 0 unknown outputs | 0 | RTL (Icarus) | | met |
 | ctrl_route | 0 violations | 0 | routed (stock OpenROAD flow) | | met |
-| ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 7.189, 0.362 ns | routed, slow Liberty, 5% derate | | met |
-| ctrl_setup_fast, ctrl_hold_fast | at least 0 ns | 8.539, 0.093 ns | routed, fast Liberty, 5% derate | | met |
-| ctrl_power | at most 20 uW | 44.8 uW | routed, typical Liberty at 1.2 V | | missed, listed |
-| pumpcell_gain (pumpcell bench) | at most 1% | 0.471% | extracted | ss | met |
-| comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.47 mV | schematic | tt | met |
+| ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 7.783, 0.421 ns | routed, slow Liberty, 5% derate | | met |
+| ctrl_setup_fast, ctrl_hold_fast | at least 0 ns | 8.792, 0.120 ns | routed, fast Liberty, 5% derate | | met |
+| strobe_gate_slow, strobe_gate_fast | at least 0 ns | 0.651, 0.210 ns | routed, 5% derate | | met |
+| ctrl_power | at most 20 uW | 19.36 uW | routed, typical Liberty at 1.2 V | | met |
+| logic_path_slot (ctrl_path) | at least 0 ns | 39.79 ns | kit cells as transistors | ss, 0.72 V | met |
+| comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.55 mV | schematic | tt | met |
+
+On the VBAT ramp the code's span is 0 in both windows at every corner, and at ff the code reads 0 at
+6.5 us, 14 at 8 us, 30 at 9.5 us and 31 from 10 us (vbatstep bench, run of commit 7a1b3e0).
 
 The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest figure, from
 the same run and the model sweep below.
+
+### No-load input power
+
+The noload bench was run once at each VBAT at tt on commit 315ef75 (pump cell extracted, other blocks
+schematic, reltol 2e-4, the controller's stand-in at 117.7 kohm for the flow's 12.23 uW with no load).
+noload_power is stated at 0.78 V only.
+
+| VBAT | Input power | Code in the window (4 to 8 us) |
+|---|---|---|
+| 0.72 V | 285.5 uW | 21 to 28 |
+| 0.78 V | 63.4 uW | 31 |
+| 0.86 V | 47.6 uW | 31 |
+
+At 0.72 V code 31 gives too little gain to hold VO at 1.2 V against the pump's own loads, so the code
+stays in the twenties and every fire empties the array's share of CFLY's charge to ground. A light-load
+mode that would remove this loss waits for a review of its own.
 
 ### Mismatch, 30 samples
 
@@ -123,17 +136,26 @@ with the firing-level search and the 74.4 kohm stand-in.
 
 ## CI cost
 
-The locked rows ask for 28 steady runs of 6 us (12 of them mismatch samples), three VBAT ramp runs of
-11 us, three start-up and three load-step runs of 7 us and one no-load run of 8 us, about 250 us of
-whole-pump transient. With Magic's netlist of the pump cell, whose every finger is a transistor of its
-own, the clean-clone run of commit 0c4243c took 97 minutes on 8 cores. With the fingers merged
-(commit cc2d15a) it took 73 minutes (4357 s); the VBAT ramp at ss, which started 37 minutes into
-the run, ended last. With the model bench, the agreement bench (one steady transistor run of 7 us
-at each corner) and the controller's benches and flow added (commit 31f3299), the spec check of
-signoff/cahrex.toml alone took 95 minutes (5685 s) and the whole run 101 minutes (6066 s), close to
-the 120 minutes that a CI run may take. The 30 minutes that CI aims at stays out of reach: the steady run cannot be
-shortened to the plan's 4 us, because a search that settles without diving needs about 4.4 us from
-VBAT at ss, 0.72 V, 200 uA, and the settled window must hold two search windows.
+The closing clean-clone run of `.ci/run` (commit ea9f7f1, empty HOME, 8 cores) took 97 minutes of
+wall time and 724 CPU minutes, of which the spec check of signoff/cahrex.toml took 91 (5431 s)
+minutes. The locked rows and the agreement bench simulate 272 us of whole-pump transient
+(28 steady runs of 6 us, three VBAT ramps of 12 us, three start-up and three load-step runs of 7 us, one no-load run of 8 us and three agreement runs of 6 us), so the run spends 160 CPU seconds for each simulated microsecond, counting every
+other bench in the same CPU time. The earlier clean-clone runs took 80 minutes and 574 CPU minutes
+(commit d970dba) and 101 minutes (commit 31f3299). This run used 26% more CPU than the one of commit
+d970dba, although it simulates only 3 us more. The cause has not been measured: the same commit ran
+1.6 to 2 times slower on this machine a few hours apart, and the comparator's cascodes and the
+firing-level search change the time points.
+
+CI aims at 300 CPU minutes, so that a machine of half the speed still ends within the 120 minutes that
+a run may take. It stays above that aim. Almost all of the time is device evaluation in the whole-pump
+transients (85 to 88% of a steady run's CPU, the linear solver 7 to 9%). Three attempts to cut the time
+points of a steady run without moving a figure were made (design notes, Solver tolerance with the
+controller's XSPICE devices): xtrtol 3 with KLU saved a quarter of the CPU but stopped three tt runs
+of a clean-clone run with "timestep too small" and moved the no-load power by 7 uW, so it was taken
+out; bridge edges of 1 ns gave no fewer points; and a run without the device-limit check took the
+same CPU. No window was shortened. The VBAT ramp runs 1 us longer than before, so that its 0.86 V window
+measures a settled code (about 5 CPU minutes). The floor is therefore the locked rows' whole-pump
+transient at about 160 CPU seconds per microsecond.
 
 ## Use
 
