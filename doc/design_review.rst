@@ -47,10 +47,10 @@ row is listed in signoff/pending with its measured figure.
        pushes the no-load input power past 100 uW.
      - serious
      - The controller holds one code for all cells. Its supply current is drawn by a resistor from VO
-       of (1.2 V)^2 over the flow's reported power, now 32.1 kohm for 44.8 uW. The routed controller
+       of (1.2 V)^2 over the flow's reported power, now 74.4 kohm for 19.36 uW. The routed controller
        first drew 71.7 uW, because the kit's flip-flop takes about 53 fJ a cycle at its clock pin.
-       Clock gates, a history written in place and a lighter clock tree brought it to 44.8 uW (design
-       notes).
+       Clock gates, a history written in place and a lighter clock tree brought it to 44.8 uW, and the
+       firing-level search to 19.36 uW (L8, design notes).
      - noload_power (noload.pin_uw) and the project row ctrl_power (ctrl_flow.power_uw, at most
        20 uW). Both are missed and listed in signoff/pending: 44.8 uW, and 179.2 uW at no load.
    * - R5
