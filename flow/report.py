@@ -36,38 +36,33 @@ def route_violations(path):
     return count
 
 
+def labelled(path, lines, label, pattern, kinds):
+    """One figure for each kind from the lines that start with label, each given exactly once."""
+    found = {}
+    for line in lines:
+        if line.startswith(label):
+            match = pattern.match(line.strip())
+            if not match:
+                raise ReportError(f"{path}: unreadable line '{line}'")
+            if match.group(1) in found:
+                raise ReportError(f"{path}: two lines of {label} {match.group(1)} slack")
+            found[match.group(1)] = float(match.group(2))
+    for kind in kinds:
+        if kind not in found:
+            raise ReportError(f"{path}: no {label} {kind} slack")
+    return found
+
+
 def slacks(path, corner):
     lines = read(path).splitlines()
     if f"corner {corner}" not in lines:
         raise ReportError(f"{path}: not a report of the {corner} corner")
-    found = {}
-    for line in lines:
-        if line.startswith("worst slack"):
-            match = SLACK.match(line.strip())
-            if not match:
-                raise ReportError(f"{path}: unreadable line '{line}'")
-            if match.group(1) in found:
-                raise ReportError(f"{path}: two lines of worst {match.group(1)} slack")
-            found[match.group(1)] = float(match.group(2))
-    for kind in ("max", "min"):
-        if kind not in found:
-            raise ReportError(f"{path}: no worst {kind} slack")
+    found = labelled(path, lines, "worst slack", SLACK, ("max", "min"))
     return found["max"], found["min"]
 
 
 def strobe_gate(path):
-    found = {}
-    for line in read(path).splitlines():
-        if line.startswith("strobe gate"):
-            match = GATE.match(line.strip())
-            if not match:
-                raise ReportError(f"{path}: unreadable line '{line}'")
-            if match.group(1) in found:
-                raise ReportError(f"{path}: two lines of strobe gate {match.group(1)} slack")
-            found[match.group(1)] = float(match.group(2))
-    for check in ("setup", "hold"):
-        if check not in found:
-            raise ReportError(f"{path}: no strobe gate {check} slack")
+    found = labelled(path, read(path).splitlines(), "strobe gate", GATE, ("setup", "hold"))
     return min(found.values())
 
 

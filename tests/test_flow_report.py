@@ -43,6 +43,14 @@ class FlowReport(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 
+    def exchanged(self, first, second):
+        with tempfile.TemporaryDirectory() as folder:
+            for path in (CASES / "base").iterdir():
+                shutil.copy(path, folder)
+            shutil.copy(CASES / "base" / first, Path(folder) / second)
+            shutil.copy(CASES / "base" / second, Path(folder) / first)
+            return subprocess.run([sys.executable, str(SCRIPT), folder], capture_output=True, text=True)
+
     # known answers
     def test_known_answer(self):
         # drc errors and antenna nets add, each corner keeps its own unequal slacks, the negative hold
@@ -63,12 +71,7 @@ class FlowReport(unittest.TestCase):
         self.assertFails(replace=("sta_slow.log", "sta_slow_of_fast_corner.log"))
 
     def test_corners_exchanged(self):
-        with tempfile.TemporaryDirectory() as folder:
-            for path in (CASES / "base").iterdir():
-                shutil.copy(path, folder)
-            shutil.copy(CASES / "base" / "sta_slow.log", Path(folder) / "sta_fast.log")
-            shutil.copy(CASES / "base" / "sta_fast.log", Path(folder) / "sta_slow.log")
-            done = subprocess.run([sys.executable, str(SCRIPT), folder], capture_output=True, text=True)
+        done = self.exchanged("sta_slow.log", "sta_fast.log")
         self.assertNotEqual(done.returncode, 0)
 
     # a second worst slack is an error in either order, never a choice
@@ -108,12 +111,7 @@ class FlowReport(unittest.TestCase):
 
     # the two activity runs must not be swapped
     def test_activity_runs_exchanged(self):
-        with tempfile.TemporaryDirectory() as folder:
-            for path in (CASES / "base").iterdir():
-                shutil.copy(path, folder)
-            shutil.copy(CASES / "base" / "sta_typical.log", Path(folder) / "sta_typical_noload.log")
-            shutil.copy(CASES / "base" / "sta_typical_noload.log", Path(folder) / "sta_typical.log")
-            done = subprocess.run([sys.executable, str(SCRIPT), folder], capture_output=True, text=True)
+        done = self.exchanged("sta_typical.log", "sta_typical_noload.log")
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertIn("power_uw = 14.15\n", done.stdout)
         self.assertIn("power_noload_uw = 71.71\n", done.stdout)
