@@ -141,11 +141,15 @@ module cahrex_ctrl (
   logic       level_low;
 
   // the low bits, 3 times the count modulo 8, are 5 or more
-  assign step_count = {phase_q[2], phase_q[2] ^ phase_q[1], phase_q[2] ^ phase_q[1] ^ phase_q[0]};
+  assign step_count = count_of(phase_q);
   assign carry = (step_count == 3'd2) || (step_count == 3'd5) || (step_count == 3'd7);
 
   function automatic logic [2:0] gray(input logic [2:0] count);
     return count ^ (count >> 1);
+  endfunction
+
+  function automatic logic [2:0] count_of(input logic [2:0] code_gray);
+    return {code_gray[2], code_gray[2] ^ code_gray[1], code_gray[2] ^ code_gray[1] ^ code_gray[0]};
   endfunction
 
   always_comb begin
@@ -166,7 +170,7 @@ module cahrex_ctrl (
   // next level at 14 or above, or at 1 or below
   logic [2:0] next_count;
 
-  assign next_count = {phase_next[2], phase_next[2] ^ phase_next[1], phase_next[2] ^ phase_next[1] ^ phase_next[0]};
+  assign next_count = count_of(phase_next);
   assign level_high = top_next & ((next_count == 3'd2) || (next_count == 3'd5));
   assign level_low  = !top_next & ((next_count == 3'd0) || (next_count == 3'd3));
 
