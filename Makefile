@@ -81,6 +81,7 @@ model-sweep: netlist cosim layout extract
 test-measure:
 	python3 tests/run_cases.py tests/cases/*.sp
 	python3 tests/test_soa_count.py
+	python3 tests/test_soa_accepted.py
 	python3 tests/test_merge_fingers.py
 	python3 tests/test_model_runs.py
 	python3 tests/test_flow_report.py

@@ -8,8 +8,12 @@ rdrain drainsrc drain 100
 xdut drain gate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
-save v(drain) v(gate)
+* every vector is kept and written for the device-limit check at the accepted time points
+* (benches/soa_accepted.py), with the expanded netlist that names each transistor's nodes
+save all
+listing e > soa_listing.txt
 tran 1n 500n
+write soa.raw
 
 * 1.5 V before 300 ns, 1.7 V after
 meas tran vds_below max v(drain) from=150n to=300n

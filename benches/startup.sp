@@ -11,8 +11,12 @@ rcell cell vbat 10
 rload vo 0 6k
 
 .control
-save v(vo) v(vbat) v(xdut.pre_n)
+* every vector is kept and written for the device-limit check at the accepted time points
+* (benches/soa_accepted.py), with the expanded netlist that names each transistor's nodes
+save all
+listing e > soa_listing.txt
 tran 50n 7u
+write soa.raw
 wrdata startup_vo.txt v(vo) v(vbat)
 
 * settling time counts from the start of the VBAT step, at 0

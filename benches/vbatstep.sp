@@ -11,11 +11,12 @@ rload vo 0 6k
 .ic v(vo)=0.72
 
 .control
-save v(vo) v(xdut.xs0.xcell.top) v(xdut.xs1.xcell.top) v(xdut.xs2.xcell.top) v(xdut.xs3.xcell.top)
-+ v(xdut.xs0.wt) v(xdut.xs1.wt) v(xdut.xs2.wt) v(xdut.xs3.wt)
-+ v(xdut.xs0.wo) v(xdut.xs1.wo) v(xdut.xs2.wo) v(xdut.xs3.wo)
-+ v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
+* every vector is kept and written for the device-limit check at the accepted time points
+* (benches/soa_accepted.py), with the expanded netlist that names each transistor's nodes
+save all
+listing e > soa_listing.txt
 tran 50n 12u
+write soa.raw
 
 * windows: 0.72 V from 4.6 to 6 us after the start from VBAT, ramp from 6 to 8 us, 0.86 V from 10.5 to 12 us
 * The search climbs about one code every second slot at 200 uA, so the code can still move until about

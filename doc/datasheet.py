@@ -78,9 +78,9 @@ WHOLE_PUMP = (
     Line("Firing fraction", "ss, VBAT 0.72 V, IO 200 uA", ("firing_fraction_slow",)),
     Line("Top-plate peak", "VBAT ramp from 0.72 to 0.86 V, IO 200 uA", ("top_plate_peak",)),
     Line("Well peak (WT, WO)", "VBAT ramp from 0.72 to 0.86 V, IO 200 uA", ("well_peak",)),
-    Line("Device-limit warnings, start-up", "kit's 1.6 V terminal-pair check, lines in the transient",
+    Line("Device-limit points, start-up", "terminal-pair voltages above the kit's 1.6 V, accepted time points",
          ("device_limits_startup",)),
-    Line("Device-limit warnings, VBAT ramp", "kit's 1.6 V terminal-pair check, lines in the transient",
+    Line("Device-limit points, VBAT ramp", "terminal-pair voltages above the kit's 1.6 V, accepted time points",
          ("device_limits_vbatstep",)),
 )
 

@@ -368,6 +368,32 @@ Warnings from rejected iterates at ff
   within -0.016 to 1.218 V, so these lines come from Newton iterates that were not accepted. A count of
   zero therefore cannot yet be required of the pumpcell bench at ff.
 
+Device limits at the accepted time points
+  The rows device_limits_startup and device_limits_vbatstep first held the kit's warning lines in the
+  transient to 0. After the comparator's cascodes the clean-clone CI run of commit ea9f7f1 still gave
+  2,373 lines in the start-up at tt and 6,353 in the VBAT ramp at ff, most with 1.8 to 35 V on a 1.2 V
+  rail. The kit's card prints its warnings with ``$strobe``, and the compiled model prints them at every
+  evaluation, not at the accepted time points: one sg13_lv_nmos held at 1.7 V for 1 us at tt (a deck
+  outside the repository) gave 108 accepted time points and 434 lines, two evaluations of two pairs
+  (Vds, Vdb) at each point. A count of lines therefore counts the solver's trial solutions, which are
+  no state of the circuit, and no design can bring it to zero with certainty.
+
+  benches/soa_accepted.py now forms the same six pairs as the card from the node voltages that ngspice
+  keeps at its accepted time points, on the card's inner gate, source, drain and bulk nodes where the
+  device has them, for every sg13_lv transistor of the expanded netlist, with the limits read from the
+  kit's cards. The two rows hold the number of points above the limits to 0; the warning lines are
+  still printed (soa_warnings). The start-up deck at tt and the VBAT ramp deck at ff of that CI run,
+  rerun outside the repository with every vector kept, gave 0 points above 1.6 V in all 600
+  transistors (pump cell extracted). The highest pairs are on the comparator's FIRE gate: Vgd of MFP1
+  1.523 V at tt and 1.543 V at ff, where DSB, the delayed strobe's inverse, dips about 0.3 V below
+  ground, then Vgb of each driver's MPGSH2 (1.43 and 1.47 V) and Vgd of MNSENSE (1.42 and 1.47 V).
+  The row device_limits_live_accepted shows that the same check sees the stepped drain of
+  benches/soa_check.sp (398 points above the limit at tt, two pairs at 199 points). Keeping every
+  vector costs about 1 GB of memory and a 1 to 2 GB raw file for each run, which the check removes once
+  read. The two reruns took 14 and 24 minutes with the machine otherwise idle; in the CI run, without the
+  kept vectors and with eight runs sharing the cores, the same decks took 18 and 30 minutes, so the two
+  are not a like-for-like measure of what keeping the vectors costs.
+
 Planted driver fault
 --------------------
 
@@ -550,7 +576,8 @@ Preamplifier outputs above VO
   first 2 us, in the comparator's output latch and DEC driver, the drivers' share gates and the output
   buffers xbshr, so they are the solver's iterates, which the count includes. A 2 us cut of the same
   deck gave 508 with this comparator and 1,307 with the one before. The share gates' warnings at 1.63
-  to 1.71 V have not been analysed, and both device-limit rows stay listed.
+  to 1.71 V are taken up in the entry Device limits at the accepted time points (section Device
+  voltage limits), which finds no accepted time point above 1.6 V.
 
 Cost of the extracted pump cell
   With the pump cell extracted in all four slices, the whole pump at ss took 261 CPU seconds per

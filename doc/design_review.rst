@@ -124,8 +124,11 @@ run), and the code search was traced at two points. The findings and what covers
      - The project row top_plate_peak is held to 1.6 V, and a new row well_peak holds the wells WT and
        WO to the same limit. The device-limit check of the kit's model is switched on in every run.
      - top_plate_peak and well_peak on the vbatstep bench, every corner. The kit's model checks the
-       same limits once SWSOA is set, which the sign-off runs do, and the rows device_limits_vbatstep
-       and device_limits_startup hold the count of its warnings in the transient to 0.
+       same limits once SWSOA is set, which the sign-off runs do. The rows device_limits_vbatstep
+       and device_limits_startup hold to 0 the number of terminal-pair voltages above those limits
+       at the accepted time points, from the saved node voltages of every transistor; the kit's own
+       warning lines, which also count the solver's trial solutions, are printed beside them (design
+       notes, Device limits at the accepted time points).
    * - L3
      - The comparator's random offset was 5.3 mV sigma against the plan's 3 mV, and three mismatch
        samples already spread mean VO from 1.187 to 1.217 V.
@@ -224,8 +227,8 @@ covers them:
    * - L11
      - The comparator's preamplifier drove its outputs DIP and DIM to about 1.76 V when the tail turned on at each strobe, past the kit's 1.6 V terminal-pair limits, which the start-up and VBAT ramp runs counted as 14,681 to 74,494 warnings.
      - serious
-     - Cascodes MCP and MCM, with their gates on VO, stand between the input pair and DIP and DIM, and gate capacitors from the pair's drains to TAIL hold those drains down (design notes, Preamplifier outputs above VO). DIP peaks at 1.29 V at ss and the offset sigma is 2.55 mV. The start-up run at ss went from 36,951 warnings to 698, none on the preamplifier. The rest, the solver's iterates in the first 2 us and the drivers' share gates, stay listed.
-     - device_limits_startup and device_limits_vbatstep; comparator_offset_sigma.
+     - Cascodes MCP and MCM, with their gates on VO, stand between the input pair and DIP and DIM, and gate capacitors from the pair's drains to TAIL hold those drains down (design notes, Preamplifier outputs above VO). DIP peaks at 1.29 V at ss and the offset sigma is 2.55 mV. The start-up run at ss went from 36,951 warnings to 698, none on the preamplifier. The kit's card prints its warning at every evaluation of a device, so the lines that remained (2,373 in the start-up at tt and 6,353 in the VBAT ramp at ff, clean-clone CI run of commit ea9f7f1) count the solver's trial solutions. The device-limit rows now count terminal-pair voltages above 1.6 V at the accepted time points, from the saved node voltages of all 600 transistors: the same two decks gave none, with the highest pair at 1.523 and 1.543 V, on the comparator's FIRE gate (design notes, Device limits at the accepted time points).
+     - device_limits_startup and device_limits_vbatstep at the accepted time points, with device_limits_live_accepted showing that the check sees a real overstress; comparator_offset_sigma.
    * - L12
      - CI took 80 minutes and 574 CPU minutes on 8 cores, and 110 minutes for the same commit a few hours later, against the 120 that a run may take. The runs were packed well, so the time lay in the work itself, about 270 us of whole-pump transient at about 95 CPU seconds per simulated microsecond.
      - serious

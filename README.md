@@ -79,7 +79,10 @@ On the VBAT ramp the code's span is 0 in both windows at every corner, and at ff
 6.5 us, 14 at 8 us, 30 at 9.5 us and 31 from 10 us (vbatstep bench, run of commit 7a1b3e0).
 
 The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest figure, from
-the same run and the model sweep below.
+the run that it names, the clean-clone CI run of commit 31f3299, and the model sweep of commit e80a4ce.
+Both come before the firing-level search, the comparator's cascodes and the device-limit check at the
+accepted time points, and `make datasheet` has not been run again since, so where the datasheet and
+the table above differ, the table holds the figures of the present design.
 
 ### No-load input power
 
@@ -180,7 +183,7 @@ Other targets:
 | `make logic` | the controller's self-checking bench around the model and its reset test in Icarus, then the stock OpenROAD flow, which prints the routing violations, the slack at the slow and fast corners and the power at the typical corner |
 | `make model-sweep` | the model at tt, ss and ff with each corner's block runs: the 2 ms VBAT ramp at 200 uA, efficiency against load at 0.72 and 0.86 V, and the first 20 us after reset, written to build/model-sweep/CORNER/ (not part of CI) |
 | `make datasheet RUN="..." MODEL_RUN="..."` | writes doc/datasheet.rst and its plots (doc/datasheet_*.png) from the last sign-off run (build/signoff/cahrex/spec, with the start-up waveforms) and the model sweep (build/model-sweep); RUN and MODEL_RUN name the runs that made them, and it stops, writing nothing, when an input is missing or garbled |
-| `make test-measure` | the known-answer tests of the settle-time include, the warning count, the finger merger, the model's parameter extraction and figures, the flow report's parser and the datasheet generator |
+| `make test-measure` | the known-answer tests of the settle-time include, the warning count, the device-limit check at the accepted time points, the finger merger, the model's parameter extraction and figures, the flow report's parser and the datasheet generator |
 
 ## Ports
 
@@ -239,7 +242,10 @@ reports for the routed controller at the typical corner (activity of an Icarus r
 netlist in which five of every eight slots fire), and the noload bench sets it to 117.7 kohm for the
 12.23 uW of the flow's no-load activity (one fire in eight, code at 31). The runs use reltol 2e-4. The kit's check of the sg13_lv terminal-pair
 limits (1.6 V) is switched on in every run (spice/device_limits.lib sets SWSOA after the model
-libraries), and the start-up and VBAT ramp benches count its warnings. The load is 400 pF of MIM and a
+libraries). The kit's card prints a warning at every evaluation of a device, trial solutions of the
+solver included, so the start-up and VBAT ramp benches print the count of those lines (soa_warnings)
+and their rows hold the terminal-pair voltages of every transistor at the accepted time points, from
+the saved node voltages (soa_overs, benches/soa_accepted.py), to 0. The load is 400 pF of MIM and a
 resistor of 1.2 V over the load current. The benches feed VBAT through 10 ohm and CLK, RST_N and VREF
 through 1 kohm. The steady bench starts with VO precharged to VBAT and the code from reset, runs 6 us
 and measures from 4.4 us. The VBAT ramp bench runs 12 us and measures its 0.86 V ripple from 10.5 us.
@@ -254,7 +260,7 @@ and measures from 4.4 us. The VBAT ramp bench runs 12 us and measures its 0.86 V
 | rtl/ | controller (cahrex_ctrl) and its real-number model (cahrex_model) |
 | flow/ | the controller's OpenROAD flow: configuration, constraints, track and routing settings, the timing and power script, the activity bench and the report's parser |
 | cosim/ | one-vector wrapper of the controller for d_cosim |
-| benches/ | ngspice testbenches, their shared set-up and settle-time include, the warning count, the model and agreement benches, and the controller's bench and reset test |
+| benches/ | ngspice testbenches, their shared set-up and settle-time include, the warning count, the device-limit check at the accepted time points, the model and agreement benches, and the controller's bench and reset test |
 | tests/ | known-answer cases of the project's own measurements (tests/cases) and planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the open items (pending) |
 | doc/ | datasheet, its generator (datasheet.py) and template (datasheet.rst.in), design review, design notes and the plots |
