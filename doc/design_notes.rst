@@ -387,6 +387,11 @@ Device limits at the accepted time points
   transistors (pump cell extracted). The highest pairs are on the comparator's FIRE gate: Vgd of MFP1
   1.523 V at tt and 1.543 V at ff, where DSB, the delayed strobe's inverse, dips about 0.3 V below
   ground, then Vgb of each driver's MPGSH2 (1.43 and 1.47 V) and Vgd of MNSENSE (1.42 and 1.47 V).
+  In the clean-clone CI run of commit 766ae4c, which runs the check, every start-up and VBAT ramp run
+  gave 0 points above the limits, with the highest pair at 1.5231, 1.5232 and 1.5341 V in the start-up
+  at tt, ss and ff and 1.5288, 1.5254 and 1.5431 V on the VBAT ramp (soa_peak), each on the FIRE gate (MFP1 at tt and ff, MFN2 at ss); the kit's lines in the
+  same runs were 2,373, 428, 1,164 and 1,900, 300, 6,353. The least margin to 1.6 V is therefore 57 mV,
+  on the FIRE gate at ff.
   The row device_limits_live_accepted shows that the same check sees the stepped drain of
   benches/soa_check.sp (398 points above the limit at tt, two pairs at 199 points). Keeping every
   vector costs about 1 GB of memory and a 1 to 2 GB raw file for each run, which the check removes once

@@ -227,7 +227,7 @@ covers them:
    * - L11
      - The comparator's preamplifier drove its outputs DIP and DIM to about 1.76 V when the tail turned on at each strobe, past the kit's 1.6 V terminal-pair limits, which the start-up and VBAT ramp runs counted as 14,681 to 74,494 warnings.
      - serious
-     - Cascodes MCP and MCM, with their gates on VO, stand between the input pair and DIP and DIM, and gate capacitors from the pair's drains to TAIL hold those drains down (design notes, Preamplifier outputs above VO). DIP peaks at 1.29 V at ss and the offset sigma is 2.55 mV. The start-up run at ss went from 36,951 warnings to 698, none on the preamplifier. The kit's card prints its warning at every evaluation of a device, so the lines that remained (2,373 in the start-up at tt and 6,353 in the VBAT ramp at ff, clean-clone CI run of commit ea9f7f1) count the solver's trial solutions. The device-limit rows now count terminal-pair voltages above 1.6 V at the accepted time points, from the saved node voltages of all 600 transistors: the same two decks gave none, with the highest pair at 1.523 and 1.543 V, on the comparator's FIRE gate (design notes, Device limits at the accepted time points).
+     - Cascodes MCP and MCM, with their gates on VO, stand between the input pair and DIP and DIM, and gate capacitors from the pair's drains to TAIL hold those drains down (design notes, Preamplifier outputs above VO). DIP peaks at 1.29 V at ss and the offset sigma is 2.55 mV. The start-up run at ss went from 36,951 warnings to 698, none on the preamplifier. The kit's card prints its warning at every evaluation of a device, so the lines that remained (2,373 in the start-up at tt and 6,353 in the VBAT ramp at ff, clean-clone CI run of commit ea9f7f1) count the solver's trial solutions. The device-limit rows now count terminal-pair voltages above 1.6 V at the accepted time points, from the saved node voltages of all 600 transistors: the same two decks gave none, with the highest pair at 1.523 and 1.543 V, on the comparator's FIRE gate (design notes, Device limits at the accepted time points). In the clean-clone CI run of commit 766ae4c both rows gave 0 at every corner, with the highest pair at 1.543 V (VBAT ramp, ff).
      - device_limits_startup and device_limits_vbatstep at the accepted time points, with device_limits_live_accepted showing that the check sees a real overstress; comparator_offset_sigma.
    * - L12
      - CI took 80 minutes and 574 CPU minutes on 8 cores, and 110 minutes for the same commit a few hours later, against the 120 that a run may take. The runs were packed well, so the time lay in the work itself, about 270 us of whole-pump transient at about 95 CPU seconds per simulated microsecond.
@@ -239,7 +239,7 @@ covers them:
        CPU, but three tt runs of the clean-clone CI stopped with "timestep too small" and the no-load
        power moved by 7 uW, so it was taken out), bridge edges of 1 ns (no fewer points) and a run
        without the device-limit check (no less CPU). The floor is the locked rows' whole-pump
-       transient at about 160 CPU seconds per simulated microsecond in the closing clean-clone run (724 CPU minutes and 97 minutes of wall time for 272 us, commit ea9f7f1), and the README states it.
+       transient at about 144 CPU seconds per simulated microsecond in the closing clean-clone run (654 CPU minutes and 88 minutes of wall time for 272 us, commit 766ae4c; 724 and 97 in the run of commit ea9f7f1), and the README states it.
      - CI wall time, CPU minutes and CPU seconds per simulated microsecond in the README.
 
 Review of the firing-level search
