@@ -40,6 +40,44 @@ module ctrl_reset;
     end
   end
 
+  // strobes after a runt on run_q
+  int strobes = 0;
+
+  always @(posedge strobe) strobes++;
+
+  task strobe_runt(logic decision, logic [4:0] end_code, string where);
+    force dec = decision;
+    #(200 * 50);
+    if (code !== end_code) begin
+      $display("miss: code %0d before the strobe runt at %s", code, where);
+      $fatal(1);
+    end
+
+    // The forced value stays in the flip-flop after the release, as after an upset.
+    @(negedge clk);
+    #10 force dut.run_q = 1'b0;
+    #0.3 release dut.run_q;
+    fork
+      begin : strobe_watch
+        #(3 * 50);
+        $display("miss: no strobe within three slots of a runt on run_q at %s", where);
+        $fatal(1);
+      end
+      begin
+        @(posedge strobe);
+        disable strobe_watch;
+      end
+    join_any
+
+    #25 strobes = 0;
+    #(20 * 50);
+    if (strobes != 20) begin
+      $display("miss: %0d strobes in the 20 slots after a runt on run_q at %s", strobes, where);
+      $fatal(1);
+    end
+    release dec;
+  endtask
+
   initial begin
     // power-up with every flip-flop unknown
     #1;
@@ -82,6 +120,10 @@ module ctrl_reset;
     join_any
     release dec;
     #(20 * 50);
+
+    // upset of the strobe enable alone, at both ends of the code, where no code step opens the hold gate
+    strobe_runt(1'b1, 5'd31, "code 31 with every decision a skip");
+    strobe_runt(1'b0, 5'd0, "code 0 with every decision a fire");
 
     checking = 1'b0;
     $display("unknowns = %0d", unknowns);

@@ -34,7 +34,7 @@ module cahrex_ctrl (
 
   // hold gate
   // Only the ring, the firing level, the hold gate and the strobe take every clock edge. The hold gate
-  // opens until the ring is armed and for a code step.
+  // opens until the ring is armed, while the strobe is off and for a code step.
   logic hold_clk;
   logic hold_enable;
 
@@ -66,7 +66,8 @@ module cahrex_ctrl (
   // strobe gate
   // The enable flop works on the falling edge, so it only changes while clk is low and the AND never
   // glitches. The first strobe pulse therefore comes one slot after release. The flop takes the hold
-  // gate's clock, which runs until the ring is armed, because it holds its value from then on.
+  // gate's clock, which runs until the ring is armed and again whenever run_q is low, so an upset of
+  // run_q is set again at the next falling edge.
   logic run_q;
 
   always_ff @(negedge hold_clk or negedge run_n) begin
@@ -86,9 +87,10 @@ module cahrex_ctrl (
 
   assign fire = armed_q & ~dec;
 
+  // Once set, armed_q holds until reset, so an upset of run_q costs one strobe and no unarmed slot.
   always_ff @(posedge hold_clk or negedge run_n) begin
     if (!run_n) armed_q <= 1'b0;
-    else        armed_q <= run_q;
+    else        armed_q <= armed_q | run_q;
   end
 
   always_ff @(posedge register_clk or negedge run_n) begin
@@ -207,8 +209,9 @@ module cahrex_ctrl (
   end
 
   // gate enables
-  // A runt on rst_n can clear the synchroniser's first stage alone, so the gate also opens while that
-  // stage is low, or the reset would wait for the next code step.
-  assign hold_enable = !armed_q || !sync_q[0] || step_up || step_down;
+  // A runt on rst_n can clear the synchroniser's first stage alone, and an upset can clear run_q alone.
+  // The gate also opens while either is low, or at an end of the code, where no step is asked, the
+  // reset or the strobe would never come back.
+  assign hold_enable = !armed_q || !sync_q[0] || !run_q || step_up || step_down;
 
 endmodule
