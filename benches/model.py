@@ -8,6 +8,17 @@ POINTS = [(0.72, 50e-6), (0.72, 200e-6), (0.86, 50e-6), (0.86, 200e-6)]
 RUN_US = 131.0
 SETTLED_US = (30.0, 130.0)
 
+# VBAT step-down at 200 uA, settled at 0.86 V first
+FALL_VOLTS = (0.86, 0.72)
+FALL_US = (20.0, 20.2)
+FALL_RUN_US = 30.1
+FALL_WINDOW_US = (20.0, 30.0)
+FALL_ILOAD = 200e-6
+
+# Three times the 3 mV sigma budget of the comparator's offset, taken off the trip so that VO settles
+# lower, because the comparator fires while VO/2 is below VREF plus the offset.
+OFFSET_MARGIN_V = 9.0e-3
+
 # parameters as printed, in the units of the block benches
 PRINTED = [
     ("c_fly_pf", "c_fly", 1.0e12),
@@ -33,6 +44,14 @@ def point_name(vcell, iload):
     return f"{vcell:.2f}".replace(".", "v") + f"_{iload * 1e6:.0f}u"
 
 
+def vbat_fall(program, folder, name):
+    slots = model_runs.run_model(program, folder, name, FALL_VOLTS[0], FALL_ILOAD, FALL_RUN_US,
+                                 vcell_end=FALL_VOLTS[1], ramp_us=FALL_US)
+    print(f"{name}_vo_min = {model_runs.least_vo(slots, *FALL_WINDOW_US):.6f}")
+    print(f"{name}_recovery_us = {model_runs.recovery_us(slots, *FALL_WINDOW_US):.3f}")
+    print(f"{name}_code_end = {slots[-1]['code']:.0f}")
+
+
 def main():
     folder, header, netlist, vdd = model_runs.signoff_environment(
         ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
@@ -49,6 +68,13 @@ def main():
         print(f"code_span_{name} = {model_runs.code_span(slots, *SETTLED_US):.0f}")
         print(f"ripple_mv_{name} = {model_runs.ripple_mv(slots, *SETTLED_US):.3f}")
         print(f"efficiency_pct_{name} = {model_runs.efficiency_pct(slots, *SETTLED_US):.3f}")
+
+    vbat_fall(program, folder, "vbatfall")
+    shifted = dict(values, offset=values["offset"] - OFFSET_MARGIN_V)
+    offset_folder = Path(folder) / "offset"
+    offset_folder.mkdir(exist_ok=True)
+    print(f"vbatfall_offset_mv = {shifted['offset'] * 1.0e3:.6g}")
+    vbat_fall(model_runs.compile_model(offset_folder, shifted), offset_folder, "vbatfall_offset")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,9 @@ STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|no
 SLOT = 50.0e-9
 SOURCE_OHM = 10.0
 REFERENCE_V = 0.6
+WINDOW_V = (1.15, 1.25)
+# as the transistor benches' settle measure, for a run that ends outside the window
+NEVER_US = 99.0
 
 # the model's parameters in the order of the module, with their units
 PARAMETERS = [
@@ -327,6 +330,24 @@ def mean_vo(slots, start_us, end_us):
 def ripple_mv(slots, start_us, end_us):
     _, chosen = window(slots, start_us, end_us)
     return 1.0e3 * (max(s["vo_max"] for s in chosen) - min(s["vo_min"] for s in chosen))
+
+
+def least_vo(slots, start_us, end_us):
+    _, chosen = window(slots, start_us, end_us)
+    return min(s["vo_min"] for s in chosen)
+
+
+def recovery_us(slots, start_us, end_us):
+    """Time from start_us after which VO stays inside the window up to end_us, to the end of the last slot
+    that leaves it; NEVER_US when the last slot of the window leaves it."""
+    _, chosen = window(slots, start_us, end_us)
+    low, high = WINDOW_V
+    outside = [s for s in chosen if s["vo_min"] < low or s["vo_max"] > high]
+    if not outside:
+        return 0.0
+    if outside[-1] is chosen[-1]:
+        return NEVER_US
+    return outside[-1]["time_ns"] * 1.0e-3 - start_us
 
 
 def code_span(slots, start_us, end_us):

@@ -153,6 +153,43 @@ class SlotFigures(unittest.TestCase):
                     model_runs.read_slots(CASES / name)
 
 
+class Recovery(unittest.TestCase):
+    # window 0.06 to 0.36 us: the six slots that end at 105 to 355 ns, VO inside 1.19 to 1.21 V unless
+    # the case moves it
+
+    def recovery(self, name):
+        return model_runs.recovery_us(model_runs.read_slots(CASES / name), 0.06, 0.36)
+
+    def test_known_dip(self):
+        self.assertAlmostEqual(self.recovery("fall_dip.csv"), 0.095, delta=1e-9)
+        slots = model_runs.read_slots(CASES / "fall_dip.csv")
+        self.assertAlmostEqual(model_runs.least_vo(slots, 0.06, 0.36), 1.10, delta=1e-9)
+
+    def test_both_orders(self):
+        for name in ("fall_below_then_above.csv", "fall_above_then_below.csv"):
+            with self.subTest(name=name):
+                self.assertAlmostEqual(self.recovery(name), 0.145, delta=1e-9)
+
+    def test_never_back(self):
+        self.assertEqual(self.recovery("fall_never.csv"), model_runs.NEVER_US)
+
+    def test_never_outside(self):
+        self.assertEqual(self.recovery("fall_inside.csv"), 0.0)
+
+    def test_window_outside_the_run(self):
+        slots = model_runs.read_slots(CASES / "fall_dip.csv")
+        with self.assertRaises(model_runs.RunError):
+            model_runs.recovery_us(slots, 0.06, 0.5)
+        with self.assertRaises(model_runs.RunError):
+            model_runs.least_vo(slots, 0.0, 0.36)
+
+    def test_unreadable_files(self):
+        for name in ("fall_garbled.csv", "no_such_fall.csv"):
+            with self.subTest(name=name):
+                with self.assertRaises(model_runs.RunError):
+                    self.recovery(name)
+
+
 class EfficiencyDifference(unittest.TestCase):
 
     def test_both_orders(self):
