@@ -7,7 +7,7 @@ package ctrl_bench_kinds;
   localparam int STEP_DOWN = 1;
   localparam int HOLD = 2;
   localparam int CLIMB = 3;
-  localparam int WAIT = 4;
+  localparam int DESCENT = 4;
   localparam int HELD_AT_31 = 5;
   localparam int HELD_AT_0 = 6;
   localparam int KINDS = 7;
@@ -18,7 +18,7 @@ package ctrl_bench_kinds;
       STEP_DOWN:  return "step down";
       HOLD:       return "level inside its bounds";
       CLIMB:      return "steps up in consecutive slots";
-      WAIT:       return "fire after a step down that does not step";
+      DESCENT:    return "steps down in consecutive slots";
       HELD_AT_31: return "step up held at code 31";
       HELD_AT_0:  return "step down held at code 0";
       default:    return "unknown step";
@@ -27,10 +27,11 @@ package ctrl_bench_kinds;
 
   // the search's rules
   localparam int LEVEL_MIDDLE = 8;
+  localparam int LEVEL_RESTART = 11;
   localparam int LEVEL_TOP = 15;
   localparam int LEVEL_HIGH = 14;
   localparam int LEVEL_LOW = 1;
-  localparam int DOWN_SLOTS = 2;
+  localparam int UP_AFTER_DOWN_SLOTS = 2;
 
 endpackage
 
@@ -179,7 +180,7 @@ module ctrl_directed (
   // Each runs long enough for the code to rail or to take several steps.
   int          lengths [8] = '{208, 96, 200, 160, 160, 160, 200, 160};
   logic [15:0] patterns [8] = '{
-    16'hffff,   // every slot fires: down to code 0 every second slot, then held
+    16'hffff,   // every slot fires: down to code 0 in every slot, then held
     16'h1111,   // 4 of 16: up in every slot that the level stays at its floor
     16'h0000,   // none: up to code 31, then held with the hold gate shut
     16'h5b5b,   // 10 of 16, the set fraction: the level returns every eight slots
@@ -455,6 +456,7 @@ module ctrl_checker #(
   int   previous;
   logic checking = 1'b0;
   logic last_down = 1'b0;
+  logic must_descend = 1'b0;
 
   always @(negedge clk) begin : reference
     int   next;
@@ -467,6 +469,7 @@ module ctrl_checker #(
     if (!running) begin
       level = LEVEL_MIDDLE;
       last_down = 1'b0;
+      must_descend = 1'b0;
       checking = 1'b0;
     end else if (armed_index(arm) < 0) begin
       // until the ring is armed the hold gate stays open and nothing steps
@@ -493,12 +496,13 @@ module ctrl_checker #(
       if (down) seen[STEP_DOWN]++;
       if (!want_up && !want_down) seen[HOLD]++;
       if (up && since_change == 1 && code != previous && !last_down) seen[CLIMB]++;
-      if (last_down && since_change == 1 && dec === 1'b0 && !up && !down) seen[WAIT]++;
+      if (last_down && since_change == 1 && down) seen[DESCENT]++;
+      must_descend = last_down && since_change == 1 && dec === 1'b0 && code != 5'd0;
       if (want_up && code == 5'd31 && !hold_enable) seen[HELD_AT_31]++;
       if (want_down && code == 5'd0 && !hold_enable) seen[HELD_AT_0]++;
 
       expected = int'(code) + (up ? 1 : 0) - (down ? 1 : 0);
-      level = down ? LEVEL_MIDDLE : next;
+      level = down ? LEVEL_RESTART : next;
       if (up || down) last_down = down;
       checking = 1'b1;
     end
@@ -510,20 +514,24 @@ module ctrl_checker #(
     previous = code;
     #1;
     if (!running || !checking) begin
-      since_change = DOWN_SLOTS;
-      since_down = DOWN_SLOTS;
+      since_change = UP_AFTER_DOWN_SLOTS;
+      since_down = UP_AFTER_DOWN_SLOTS;
     end else begin
       if (int'(code) - previous > 1 || previous - int'(code) > 1)
         fail(BOUNDS, $sformatf("code from %0d to %0d in one slot", previous, code));
       else if (code != expected)
         fail(STEP, $sformatf("code from %0d to %0d, %0d expected", previous, code, expected));
-      // a step down waits two slots for the next step, and steps up may follow each other
+      // steps down may follow each other, a step up waits two slots after a step down, and steps up may
+      // follow each other
       if (code != previous) begin
-        if (since_down < DOWN_SLOTS)
+        if (code > previous && since_down < UP_AFTER_DOWN_SLOTS)
           fail(PACE, $sformatf("code from %0d to %0d %0d slot after a step down", previous, code, since_down));
+        if (must_descend && code > previous)
+          fail(PACE, $sformatf("code from %0d to %0d on a fire that follows a step down", previous, code));
         since_change = 1;
         since_down = (code < previous) ? 1 : since_down + 1;
       end else begin
+        if (must_descend) fail(PACE, $sformatf("code held at %0d on a fire that follows a step down", code));
         since_change++;
         since_down++;
       end

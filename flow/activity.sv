@@ -20,7 +20,9 @@ module activity;
   // At the set point five of every eight slots fire, so the firing level returns to the same value every
   // eight slots and the code holds, as in steady regulation. With no load one slot in eight fires, a
   // little more than the model leaves at tt and 0.78 V, so the level rests at its floor and the code
-  // stays at 31.
+  // stays at 31. The set-point pattern's phase keeps the level, 8 at release, inside its bounds. With
+  // the phase of 0100_1001 the level reaches its upper bound once after release, which steps the code
+  // to 30, where it then holds.
   logic       noload;
   logic [7:0] pattern;
   int         expected_steps;
@@ -28,7 +30,7 @@ module activity;
 
   initial begin
     noload = $test$plusargs("noload");
-    pattern = noload ? 8'b1111_1110 : 8'b0100_1001;
+    pattern = noload ? 8'b1111_1110 : 8'b1001_0010;
     expected_steps = noload ? 250 : 1250;
     dump = noload ? "activity_noload.vcd" : "activity.vcd";
   end

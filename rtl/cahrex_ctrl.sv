@@ -177,9 +177,9 @@ module cahrex_ctrl (
   assign level_low  = !top_next & ((next_count == 3'd0) || (next_count == 3'd3));
 
   // code search
-  // A step down (more gain) restarts the level from the middle, from which two fires reach the upper
-  // bound, so the code moves toward more gain at most every second slot. A new code reaches VO four to
-  // five slots later, and a step in every slot made the start-up dive. A step up keeps the level, so the
+  // A step down (more gain) restarts the level at 11, from which one fire reaches the upper bound, so
+  // the code steps toward more gain in every slot while every slot fires, as after a fall of VBAT. One
+  // skip takes the level to 6, which needs three fires to step again. A step up keeps the level, so the
   // code climbs in every slot while the level stays at its floor, as after a rise of VBAT. No step is
   // asked toward an end that the code has reached.
   logic step_up;
@@ -188,13 +188,13 @@ module cahrex_ctrl (
   assign step_up   = armed_q & level_low & (code != 5'd31);
   assign step_down = armed_q & level_high & (code != 5'd0);
 
-  // the middle, 8, is a count of 0 with the top bit set
+  // the middle, 8, is a count of 0 with the top bit set, and 11 a count of 1
   always_ff @(posedge register_clk or negedge run_n) begin
     if (!run_n) begin
       phase_q <= 3'd0;
       top_q   <= 1'b1;
     end else if (step_down) begin
-      phase_q <= 3'd0;
+      phase_q <= gray(3'd1);
       top_q   <= 1'b1;
     end else if (armed_q) begin
       phase_q <= phase_next;
