@@ -10,8 +10,8 @@ rcell cell vbat 10
 .ic v(vo)={vdd}
 
 .control
-* controller stand-in at the flow's power with the no-load decisions, (1.2 V)^2 over 12.23 uW
-alter r.xdut.rcontroller = 117.7k
+* controller stand-in at the flow's power with the no-load decisions, (1.2 V)^2 over 11.72 uW
+alter r.xdut.rcontroller = 122.9k
 save v(vo) v(cell) i(vcell) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
 tran 50n 8u
 

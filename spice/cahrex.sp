@@ -18,9 +18,9 @@ xs3 VBAT VO GND ARM3 SHR3 RST3 FIRE C0 C1 C2 C3 C4 pumpslice
 
 * controller supply stand-in
 * The controller's gates are not simulated, so (1.2 V)^2 over the flow's power at the typical corner
-* with the set point's decisions (19.36 uW, ctrl_flow) draws their mean current from VO. The noload
+* with the set point's decisions (19.73 uW, ctrl_flow) draws their mean current from VO. The noload
 * bench sets the figure of the no-load decisions in its place.
-rcontroller VO GND 74.4k
+rcontroller VO GND 73.0k
 
 * controller, co-simulated from its RTL
 aadc [CLK RST_N DEC] [dclk drst_n ddec] controller_adc
