@@ -23,7 +23,7 @@ PYTHON_EXE ?= python3
 # debian's python3-matplotlib serves the system python, which need not be the python3 first on PATH
 DATASHEET_PYTHON ?= /usr/bin/python3
 
-.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch logic model-sweep datasheet test test-measure clean
+.PHONY: all netlist cosim layout extract drc lvs plot sim mismatch vbatfall logic model-sweep datasheet test test-measure clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -60,6 +60,15 @@ endif
 mismatch: netlist cosim layout extract
 	signoff sim $(CONFIG) steady --corner tt --samples 30 --at vdd=0.72 --at iload=200u \
 	  --out build/signoff/mismatch
+
+# VBAT step-down from 0.86 to 0.72 V at 200 uA on the whole pump at one corner (not part of CI); its
+# bench has no row, so it runs from a configuration written here around signoff/cahrex.toml
+vbatfall: netlist cosim layout extract
+	@mkdir -p build/vbatfall
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "vbatfall"\ndeck = "benches/vbatfall.sp"\nminutes = 180\nmay_fail = ["last_low", "last_high"]\n' \
+	  > build/vbatfall/cahrex.toml
+	signoff sim build/vbatfall/cahrex.toml vbatfall --corner $(CORNER) --samples 0 -j 1 \
+	  --out build/signoff/vbatfall-$(CORNER)
 
 # controller: the bench around the model and the reset test in Icarus, then the stock OpenROAD flow
 logic:
