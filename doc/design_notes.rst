@@ -642,8 +642,8 @@ charge, share, stack and reset, and moves VO between slots with its loads. Its p
 two short decks run at the corner by the model bench, the pump cell with its driver
 (benches/model_pumpcell.sp) and the comparator with its divider (benches/model_comparator.sp). The
 capacitances are measured at the corner, CFLY is the array unit times the 74 flying units counted in
-the pump cell's netlist, and the controller's supply stands in as the 72 kohm resistor of the
-whole-pump netlist. The precharge switch keeps the module's default of 12 ohm, because it acts only
+the pump cell's netlist, and the controller's supply stands in as the resistor of the whole-pump
+netlist, which the bench reads from it in every run. The precharge switch keeps the module's default of 12 ohm, because it acts only
 before the controller runs.
 
 The parameters below are from the block runs of ``make model-sweep`` (pump cell extracted, other
@@ -682,6 +682,27 @@ ss     43.15%     44.82%      1.67 pp
 ff     45.36%     43.87%      1.49 pp
 ====== ========== =========== ==========
 
+The bench also steps VBAT down at 200 uA. The model settles at 0.86 V, VBAT falls to 0.72 V in 200 ns
+from 20 us, and the bench prints the least VO from 20 to 30 us and the recovery time, from the start of
+the step until VO stays inside 1.15 to 1.25 V. The recovery is counted to the end of the last slot in
+which VO leaves the window, and a run that ends outside it gives 99 us. The step is run once with the
+corner's comparator offset and once with that offset 9 mV lower, three times the 3 mV sigma budget,
+which lowers VO by about 18 mV. Both runs are held to the load step's bars, VO at least 1.00 V and back
+in the window within 3 us. With the search of commit a604b6e (model bench, pump cell extracted, other
+blocks schematic, 73.0 kohm stand-in):
+
+====== ======== ======== ================== ==================
+Corner Least VO Recovery Least VO, -9 mV    Recovery, -9 mV
+====== ======== ======== ================== ==================
+tt     1.1321 V 1.505 us 1.1300 V           1.455 us
+ss     1.1385 V 1.405 us 1.1236 V           1.705 us
+ff     1.1319 V 1.405 us 1.1179 V           1.655 us
+====== ======== ======== ================== ==================
+
+The search of commit 6f64ac4, which stepped toward more gain at most every second slot, gave 1.1199,
+1.1145 and 1.1147 V with recoveries of 2.305, 2.655 and 2.355 us at tt, ss and ff, and with the offset
+moved 1.1189, 1.1068 and 1.1079 V with 2.255, 2.755 and 2.455 us (same bench, 74.4 kohm stand-in).
+
 Stack cut short by FIRE
   The first fit of the stack loop took the transfer to run to the end of the slot. In the pump cell
   run at tt the drive decayed with a time constant of 8.6 ns over the 10 ns after the middle of the
@@ -713,14 +734,17 @@ Comparator slip outside the offset search
   so the model bench would stop, which is no catch. The slip kept in tests/faults/comparator_input_finger.patch enters MIM
   as one finger of 1 um. Its comparator run at tt gives an offset of -50.5 mV, and the model's mean VO
   falls to 1.099 to 1.108 V at the four points (model bench at tt, on a patched copy).
-=======
+
 Controller logic
 ----------------
 
 The figures in this section come from the controller's RTL in Icarus (ctrl_reset, ctrl_bench) and
 from the kit's stock OpenROAD flow (ctrl_flow), whose routed netlist is timed one corner at a time with
-its extracted wires and a 5% derate. The flow gives no routing violation and setup and hold slacks of
-7.189 and 0.362 ns at the slow corner and 8.539 and 0.093 ns at the fast one.
+its extracted wires and a 5% derate. For the RTL of commit cddd826 the flow gives no routing violation,
+setup and hold slacks of 7.441 and 0.368 ns at the slow corner and 8.642 and 0.098 ns at the fast one,
+strobe-gate slacks of 0.644 and 0.209 ns, and a power of 19.73 uW at the set point and 11.72 uW with
+the no-load decisions. The whole-pump netlist's stand-in is 73.0 kohm, (1.2 V)^2 over 19.73 uW, and
+the noload bench sets 122.9 kohm for 11.72 uW.
 
 Controller power above budget
   The routed controller first drew 71.7 uW from VO at 20 MHz (ctrl_flow, the kit's typical Liberty at
@@ -822,11 +846,13 @@ Strobe gate timing
   the 20 uW budget, so the RTL keeps its plain AND.
 
 Planted controller fault
-  The planted slip (tests/faults/ctrl_level_restart.patch) restarts the firing level at 11 instead of
-  its middle, 8, after a step down, so one fire reaches the upper bound and the code can step toward
-  more gain in consecutive slots. With it applied to a copy, the controller bench in Icarus reports
-  1525 failures (commit 7bd76f2), from the pace, step and hold-gate checks, and 0 without it. The
-  earlier slip, which shortened the search window, went with the window.
+  The planted slip (tests/faults/ctrl_up_restart.patch) restarts the firing level at its middle, 8, on
+  a step up, as a step down restarts it at 11, so steps toward less gain come at most every second slot.
+  With it applied to a copy of commit 5e80e28, `signoff sim` gives ctrl_bench 3854 failures, from the
+  search-step and hold-gate checks, and 0 without it. The slip before it restarted the level at 11
+  after a step down, which is now the search's own pace (entry Search toward more gain after a fall of
+  VBAT). It gave 1525 failures on commit 7bd76f2. The first slip shortened the search window and went
+  with the window.
 
 Ripple change at ff with the controller's load
   The clean-clone CI run of commit 31f3299, the first with the controller's stand-in at 32.1 kohm in
@@ -889,8 +915,9 @@ Controller power within budget
   and 0.421 ns at slow and 8.792 and 0.120 ns at fast (ctrl_flow on commit fbbbe9e).
 
   The flow now repeats its activity run with one fire in every eight slots and the code at 31, as with
-  no load, and reports that power as well. The whole-pump netlist's stand-in is 74.4 kohm, (1.2 V)^2
-  over 19.36 uW, and the noload bench sets 117.7 kohm for the 12.23 uW of the no-load decisions.
+  no load, and reports that power as well. The whole-pump netlist's stand-in was then 74.4 kohm,
+  (1.2 V)^2 over 19.36 uW, and the noload bench set 117.7 kohm for the 12.23 uW of the no-load
+  decisions.
 
 No-load input power at three VBAT
   With the firing-level search and the 117.7 kohm stand-in, the noload bench at tt (commit 315ef75 with
@@ -901,6 +928,101 @@ No-load input power at three VBAT
   bottom-plate losses, so the search holds a code in the twenties, and every fire there empties the
   array's share of CFLY's charge to ground. The row is stated at tt only, and a light-load mode that
   would remove this loss waits for a review of its own.
+
+Strobe stopped by an upset of its enable
+  run_q, the strobe's enable, is set only on a falling edge of the hold gate's clock, and the gate
+  opened only until the ring was armed, while the synchroniser's first stage was low and for a code
+  step. If run_q was cleared alone while the ring stayed armed, by a runt or an upset, no strobe came
+  and dec kept its last decision. At code 31 with every decision a skip (no load at 0.78 V) or at code
+  0 with every decision a fire (0.72 V, 200 uA) no step is asked at an end of the code, so the gate
+  stayed shut for good and VO left the window. The gate now also opens while run_q is low, so run_q is
+  set again at the next falling edge. armed_q, once set, now holds until reset (its next value is
+  armed_q or run_q), so an upset costs one strobe and leaves no unarmed slot. In regulation run_q is
+  high, and the gate opens in the same slots as before.
+
+  ctrl_reset forces run_q low for 0.3 ns, once at code 31 with every decision a skip and once at code 0
+  with every decision a fire, and fails unless a strobe comes within three slots and each of the next
+  20 slots strobes. On the RTL of commit a7c1231 each case fails when run alone, and on commit a3a69e2
+  both pass with no unknown output. A scratch Icarus run compared every output of the two RTLs each
+  nanosecond over 3.2 ms of random decisions and 40 resets and found no difference. The routed
+  controller of a3a69e2 drew 19.84 uW at the set point and 12.26 uW with no load, with setup and hold
+  slacks of 7.942 and 0.405 ns at the slow corner and 8.849 and 0.115 ns at the fast one and strobe-gate
+  slacks of 0.632 and 0.204 ns (ctrl_flow).
+
+Search toward more gain after a fall of VBAT
+  A step down restarted the firing level at 8, so the code moved toward more gain at most every second
+  slot, about 10 codes per us. A fall of VBAT from 0.86 to 0.72 V in 2 us at 200 uA needs about 15.5
+  codes per us, and after a fall in 200 ns the model at ss with the offset 9 mV lower dipped to
+  1.1068 V and took 2.755 us to return to the window, 0.245 us inside the 3 us bar (model bench, commit
+  6f64ac4). A step down now restarts the level at 11, a Gray count of 1 with the top bit set, from which
+  one fire reaches the upper bound, so the code steps toward more gain in every slot while every slot
+  fires. One skip takes the level to 6, which needs three fires to step again. Steps up are unchanged.
+  After the fall the code now reaches 0 within 2 us of the start of the step (25, 15, 5 and 0 at 20.5,
+  21, 21.5 and 22 us at ss), and the step-down figures of both searches are in the section Real-number
+  model.
+
+  ctrl_bench's reference now restarts the level at 11. Its pace check fails a step up less than two
+  slots after a step down and a fire that follows a step down without a further step down, and the
+  bench fails unless steps down in consecutive slots are seen. The RTL of commit a3a69e2 gives 1287
+  failures in this bench. The flow's set-point activity first held the code at 30, because the level
+  reached its upper bound once after release, so its pattern is rotated by one slot, with the same five
+  fires in eight.
+
+  Both searches were run on the model with scratch copies of the model bench, with the parameters of
+  each corner's block runs (model bench of commit a604b6e, 73.0 kohm stand-in), against the start-up
+  case L1 and the late-slot case C2 of the section Review of the firing-level search. From reset at ss,
+  VBAT 0.72 V and 50 uA, with VO precharged to VBAT and release at 100 ns, the code reads every 0.2 us:
+
+  ====== ==================================================================================
+  Search Code at 0.2, 0.4, ... 6.0 us
+  ====== ==================================================================================
+  old    31 30 28 26 24 22 20 18 16 14 12 10 8 10 13 15 17 17 17 17 17 17 17 17 17 17 17 18 18 18
+  new    31 29 25 21 17 13 9 5 1 0 0 3 6 9 12 14 16 17 17 17 17 17 17 17 17 17 18 18 18 18
+  ====== ==================================================================================
+
+  The new search dives to code 0 at ss (2 at tt, 3 at ff) against 8 (12 at tt and ff) and climbs back
+  by 3.6 us. The span from 4.4 to 6 us, the steady bench's window, is 1 code at ss, 2 at tt and 0 at ff
+  (old: 1, 1 and 1), so L1 holds. For C2 the code reaches the model one more slot late, at ff, 0.72 V
+  and 50 uA. Over 30 to 130 us its span is then 4 codes (17 to 21) with the new search against 1 with
+  the old, and 4 against 1 at tt and ss as well. With two more slots the new search gives 4, 4 and 1
+  codes at tt, ss and ff and the old 4, 3 and 3. Over 10 to 60 us at each corner, with the stand-in at
+  68, 73 and 78 kohm and the offset moved by -3, 0 and +3 mV, one late slot gives at most 3 codes with
+  the old search, and with the new one 4 codes at 12 of the 27 points and 5 at three (tt at 68 kohm and
+  +3 mV, ss at 78 kohm and -3 mV, ff at 78 kohm and +3 mV). Without the late slot both searches
+  hold at most 2 codes at all 27 points. L1 and C2 hold at their own points, so the new pace is kept,
+  but it spends one slot of the margin for latency: one more slot of delay takes it to the limit of
+  4 codes, which the old search reached only with two.
+
+  The model bench at every corner meets its rows with the new search: mean VO 1.1988 to 1.2063 V, code
+  span 0 to 2 over 30 to 130 us (commit a604b6e).
+
+Settling from reset on the model
+  The steady bench starts with VO precharged to VBAT, the code at 31 from reset and release at 100 ns.
+  On the model with that start (commit a604b6e, scratch copy of the model bench, parameters of each
+  corner's block runs), the table gives the clock edge from which the code stays within its settled
+  codes (those of 30 to 130 us), the edge from which it stays within one code of them, and the code's
+  span from 4.4 to 6 us. Edges are counted from release, the first at 105 ns.
+
+  ====== =============== ======= ================ ================ =====
+  Corner Point           Settled Settled at       Within one code  Span
+  ====== =============== ======= ================ ================ =====
+  tt     0.72 V, 50 uA   19-20   5.655 us (112)   3.005 us (59)    2
+  tt     0.72 V, 200 uA  0-2     1.705 us (33)    1.655 us (32)    1
+  tt     0.86 V, 50 uA   31      1.655 us (32)    1.605 us (31)    0
+  tt     0.86 V, 200 uA  31      2.605 us (51)    2.505 us (49)    0
+  ss     0.72 V, 50 uA   17-18   3.455 us (68)    3.355 us (66)    1
+  ss     0.72 V, 200 uA  0       1.805 us (35)    1.755 us (34)    0
+  ss     0.86 V, 50 uA   31      2.055 us (40)    2.005 us (39)    0
+  ss     0.86 V, 200 uA  30-31   3.305 us (65)    3.155 us (62)    0
+  ff     0.72 V, 50 uA   18-19   4.255 us (84)    2.855 us (56)    0
+  ff     0.72 V, 200 uA  0       1.805 us (35)    1.755 us (34)    0
+  ff     0.86 V, 50 uA   31      1.605 us (31)    1.555 us (30)    0
+  ff     0.86 V, 200 uA  31      2.655 us (52)    2.555 us (50)    0
+  ====== =============== ======= ================ ================ =====
+
+  With the old search the latest edge was 4.405 us at ff, 0.72 V and 200 uA, and the latest within one
+  code 3.505 us at the same point. At tt, 0.72 V and 50 uA the new search holds 18 to 20 from 4.4 to 6 us
+  and reaches its settled 19 to 20 only at 5.655 us.
 
 Simulation cost
 ---------------
