@@ -34,7 +34,7 @@ module cahrex_ctrl (
 
   // hold gate
   // Only the ring, the firing level, the hold gate and the strobe take every clock edge. The hold gate
-  // opens until the ring is armed, while the strobe is off and for a code step.
+  // opens until the ring is armed, while the strobe's enable is low and for a code step.
   logic hold_clk;
   logic hold_enable;
 
