@@ -959,7 +959,11 @@ Search toward more gain after a fall of VBAT
   fires. One skip takes the level to 6, which needs three fires to step again. Steps up are unchanged.
   After the fall the code now reaches 0 within 2 us of the start of the step (25, 15, 5 and 0 at 20.5,
   21, 21.5 and 22 us at ss), and the step-down figures of both searches are in the section Real-number
-  model.
+  model. Over a fall in 2 us (0.86 to 0.72 V from 20 to 22 us at 200 uA, scratch copy of the model bench,
+  commit a604b6e's parameters) the old search left VO at 1.1586, 1.1517 and 1.1540 V at tt, ss and ff,
+  and with the offset 9 mV lower at 1.1492, 1.1371 and 1.1421 V, outside the window for 2.6, 3.2 and
+  2.9 us. The new one keeps VO at or above 1.1890 V, and 1.1708 V with the offset moved, inside the
+  window at every corner.
 
   ctrl_bench's reference now restarts the level at 11. Its pace check fails a step up less than two
   slots after a step down and a fire that follows a step down without a further step down, and the
