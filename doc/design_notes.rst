@@ -1000,6 +1000,13 @@ Search toward more gain after a fall of VBAT
   The model bench at every corner meets its rows with the new search: mean VO 1.1988 to 1.2063 V, code
   span 0 to 2 over 30 to 130 us (commit a604b6e).
 
+  The step was run once on transistors at ss with the new search (benches/vbatfall.sp through ``make
+  vbatfall CORNER=ss``, commit 5e80e28, pump cell extracted, other blocks schematic, 16 CPU minutes).
+  VBAT is held at 0.86 V to 4.5 us and falls to 0.72 V by 4.7 us at 200 uA. VO averages 1.2026 V from
+  3.5 to 4.5 us with the code at 31, falls to 1.124 V after the step and stays inside the window from
+  6.164 us, a recovery of 1.664 us. The code reads 28, 18 and 8 at 5, 5.5 and 6 us and 0 from 6.5 us.
+  The model at ss gives 1.1385 V and 1.405 us for the same step.
+
 Settling from reset on the model
   The steady bench starts with VO precharged to VBAT, the code at 31 from reset and release at 100 ns.
   On the model with that start (commit a604b6e, scratch copy of the model bench, parameters of each
