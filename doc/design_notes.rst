@@ -643,8 +643,8 @@ two short decks run at the corner by the model bench, the pump cell with its dri
 (benches/model_pumpcell.sp) and the comparator with its divider (benches/model_comparator.sp). The
 capacitances are measured at the corner, CFLY is the array unit times the 74 flying units counted in
 the pump cell's netlist, and the controller's supply stands in as the resistor of the whole-pump
-netlist, which the bench reads from it in every run. The precharge switch keeps the module's default of 12 ohm, because it acts only
-before the controller runs.
+netlist, which the bench reads from it in every run. The precharge switch keeps the module's default of
+12 ohm, because it acts only before the controller runs.
 
 The parameters below are from the block runs of ``make model-sweep`` (pump cell extracted, other
 blocks schematic, VBAT at the corner's value).
@@ -960,7 +960,7 @@ Search toward more gain after a fall of VBAT
   After the fall the code now reaches 0 within 2 us of the start of the step (25, 15, 5 and 0 at 20.5,
   21, 21.5 and 22 us at ss), and the step-down figures of both searches are in the section Real-number
   model. Over a fall in 2 us (0.86 to 0.72 V from 20 to 22 us at 200 uA, scratch copy of the model bench,
-  commit a604b6e's parameters) the old search left VO at 1.1586, 1.1517 and 1.1540 V at tt, ss and ff,
+  parameters of the model bench of commit a604b6e) the old search left VO at 1.1586, 1.1517 and 1.1540 V at tt, ss and ff,
   and with the offset 9 mV lower at 1.1492, 1.1371 and 1.1421 V, outside the window for 2.6, 3.2 and
   2.9 us. The new one keeps VO at or above 1.1890 V, and 1.1708 V with the offset moved, inside the
   window at every corner.
@@ -975,7 +975,8 @@ Search toward more gain after a fall of VBAT
   Both searches were run on the model with scratch copies of the model bench, with the parameters of
   each corner's block runs (model bench of commit a604b6e, 73.0 kohm stand-in), against the start-up
   case L1 and the late-slot case C2 of the section Review of the firing-level search. From reset at ss,
-  VBAT 0.72 V and 50 uA, with VO precharged to VBAT and release at 100 ns, the code reads every 0.2 us:
+  VBAT 0.72 V and 50 uA, with VO precharged through the model's precharge switch until release at
+  100 ns, the code reads every 0.2 us:
 
   ====== ==================================================================================
   Search Code at 0.2, 0.4, ... 6.0 us
@@ -986,8 +987,8 @@ Search toward more gain after a fall of VBAT
 
   The new search dives to code 0 at ss (2 at tt, 3 at ff) against 8 (12 at tt and ff) and climbs back
   by 3.6 us. The span from 4.4 to 6 us, the steady bench's window, is 1 code at ss, 2 at tt and 0 at ff
-  (old: 1, 1 and 1), so L1 holds. For C2 the code reaches the model one more slot late, at ff, 0.72 V
-  and 50 uA. Over 30 to 130 us its span is then 4 codes (17 to 21) with the new search against 1 with
+  (old: 1, 1 and 1), so L1 holds. For C2 the model takes the code of the slot before, one slot later than
+  its own latency, at ff, 0.72 V and 50 uA. Over 30 to 130 us its span is then 4 codes (17 to 21) with the new search against 1 with
   the old, and 4 against 1 at tt and ss as well. With two more slots the new search gives 4, 4 and 1
   codes at tt, ss and ff and the old 4, 3 and 3. Over 10 to 60 us at each corner, with the stand-in at
   68, 73 and 78 kohm and the offset moved by -3, 0 and +3 mV, one late slot gives at most 3 codes with
@@ -1009,7 +1010,8 @@ Search toward more gain after a fall of VBAT
 
 Settling from reset on the model
   The steady bench starts with VO precharged to VBAT, the code at 31 from reset and release at 100 ns.
-  On the model with that start (commit a604b6e, scratch copy of the model bench, parameters of each
+  The model starts at 0 V and its precharge switch brings VO within about 2% of VBAT by release. On
+  the model with that start (commit a604b6e, scratch copy of the model bench, parameters of each
   corner's block runs), the table gives the clock edge from which the code stays within its settled
   codes (those of 30 to 130 us), the edge from which it stays within one code of them, and the code's
   span from 4.4 to 6 us. Edges are counted from release, the first at 105 ns.
