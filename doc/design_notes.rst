@@ -1010,7 +1010,7 @@ Search toward more gain after a fall of VBAT
 
 Settling from reset on the model
   The steady bench starts with VO precharged to VBAT, the code at 31 from reset and release at 100 ns.
-  The model starts at 0 V and its precharge switch brings VO within about 2% of VBAT by release. On
+  The model starts at 0 V and its precharge switch brings VO within about 3% of VBAT by release. On
   the model with that start (commit a604b6e, scratch copy of the model bench, parameters of each
   corner's block runs), the table gives the clock edge from which the code stays within its settled
   codes (those of 30 to 130 us), the edge from which it stays within one code of them, and the code's
