@@ -1008,6 +1008,25 @@ Search toward more gain after a fall of VBAT
   6.164 us, a recovery of 1.664 us. The code reads 28, 18 and 8 at 5, 5.5 and 6 us and 0 from 6.5 us.
   The model at ss gives 1.1385 V and 1.405 us for the same step.
 
+  The steady bench was run once at 0.72 V and 50 uA at each corner with the new search (pump cell
+  extracted, other blocks schematic, ss and tt on commit 52f191d, ff on commit 02d3866). The code's
+  span from 4.4 to 6 us is 1 code at tt, 3 at ss and 1 at ff, with mean VO of 1.2009, 1.2009 and
+  1.2000 V. The old search's worst span at that point was 2 codes (clean-clone CI run of commit
+  766ae4c). A scratch copy of the steady deck run to 10 us at ss (commit 02d3866) shows that the 3 codes
+  are a limit cycle and not a slow settling. The code reads 0 at 2.0 us, 17 at 3.6 us, and from then to
+  10 us it moves between 14 and 17 with a period of about 1 us:
+
+  ====== ============================================================================
+  Time   Code every 0.2 us
+  ====== ============================================================================
+  1.0 us 17 13 9 5 1 0 0 1 5 8 10 12 15 17 17 14 14 16 17 15 14 15 17 17
+  5.8 us 15 15 16 17 15 14 15 17 17 15 15 16 17 15 14 15 17 17 15 15 16 17 (10.0 us)
+  ====== ============================================================================
+
+  On the model without a late slot the settled span at that point is 1 code, and with one late slot 4,
+  so the transistors respond between the two. The row loop_stability (at most 4 codes) is met with one
+  code to spare at ss, against two with the old search.
+
 Settling from reset on the model
   The steady bench starts with VO precharged to VBAT, the code at 31 from reset and release at 100 ns.
   The model starts at 0 V and its precharge switch brings VO within about 3% of VBAT by release. On
