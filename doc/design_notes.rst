@@ -1014,7 +1014,7 @@ Search toward more gain after a fall of VBAT
   1.2000 V. The old search's worst span at that point was 2 codes (clean-clone CI run of commit
   766ae4c). A scratch copy of the steady deck run to 10 us at ss (commit 02d3866) shows that the 3 codes
   are a limit cycle and not a slow settling. The code reads 0 at 2.0 us, 17 at 3.6 us, and from then to
-  10 us it moves between 14 and 17 with a period of about 1 us:
+  10 us it moves between 14 and 17, repeating every 1.8 us:
 
   ====== ============================================================================
   Time   Code every 0.2 us
