@@ -40,7 +40,8 @@ xcell vbat vocell 0 wt wo gct gcb gsh gsb gst grb gs0 gs1 gs2 gs3 gs4 pumpcell
 rcell_cb cell vbat_cb 10
 rout_cb outs vo_cb 1
 cout_cb vo_cb 0 1.2n
-rdrv_cb drvs vdrv_cb 1
+vsupply_cb supply_cb 0 1.2
+rdrv_cb supply_cb vdrv_cb 1
 rarm_cb armd arm_cb 1k
 rrst_cb rstd rst_cb 1k
 rshr_cb shrd shr_cb 1k
@@ -63,7 +64,8 @@ xmsb_cb 0 gsb_copy_cb vbat_copy_cb vbat_copy_cb sg13_lv_pmos w=120u l=0.13u ng=1
 rcell_sb cell vbat_sb 10
 rout_sb outs vo_sb 1
 cout_sb vo_sb 0 1.2n
-rdrv_sb drvs vdrv_sb 1
+vsupply_sb supply_sb 0 1.2
+rdrv_sb supply_sb vdrv_sb 1
 rarm_sb armd arm_sb 1k
 rrst_sb rstd rst_sb 1k
 rshr_sb shrd shr_sb 1k
