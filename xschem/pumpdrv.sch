@@ -34,34 +34,23 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VO}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=arm_n}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ARM}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VO}
-T {2 um: arm_n feeds three gates} 50 -10 0 0 0.2 0.2 {}
+T {2 um: arm_n feeds the stack and charge gates} 50 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNARM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l5 lab=arm_n}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=ARM}
 C {lab_pin.sym} 20 180 0 0 {name=l7 lab=GND}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPSHR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPSHR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=VO}
 C {lab_pin.sym} 920 30 0 0 {name=l10 lab=shr_n}
 C {lab_pin.sym} 880 0 0 0 {name=l11 lab=SHR}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=VO}
-T {minimum} 950 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MNSHR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um: shr_n feeds the GSH and charge gates} 950 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MNSHR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 120 0 0 {name=l13 lab=shr_n}
 C {lab_pin.sym} 880 150 0 0 {name=l14 lab=SHR}
 C {lab_pin.sym} 920 180 0 0 {name=l15 lab=GND}
 C {lab_pin.sym} 920 150 0 0 {name=l16 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l17 lab=VO}
-C {lab_pin.sym} 1820 30 0 0 {name=l18 lab=rst_n}
-C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=RST}
-C {lab_pin.sym} 1820 0 0 0 {name=l20 lab=VO}
-T {2 um: rst_n feeds five select gates} 1850 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=MNRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 120 0 0 {name=l21 lab=rst_n}
-C {lab_pin.sym} 1780 150 0 0 {name=l22 lab=RST}
-C {lab_pin.sym} 1820 180 0 0 {name=l23 lab=GND}
-C {lab_pin.sym} 1820 150 0 0 {name=l24 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MPFIRE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l25 lab=VO}
 C {lab_pin.sym} 2720 30 0 0 {name=l26 lab=fire_n}
@@ -73,73 +62,7 @@ C {lab_pin.sym} 2720 120 0 0 {name=l29 lab=fire_n}
 C {lab_pin.sym} 2680 150 0 0 {name=l30 lab=FIRE}
 C {lab_pin.sym} 2720 180 0 0 {name=l31 lab=GND}
 C {lab_pin.sym} 2720 150 0 0 {name=l32 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPC0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -30 0 0 {name=l33 lab=VO}
-C {lab_pin.sym} 3620 30 0 0 {name=l34 lab=c0_n}
-C {lab_pin.sym} 3580 0 0 0 {name=l35 lab=C0}
-C {lab_pin.sym} 3620 0 0 0 {name=l36 lab=VO}
-T {minimum, one select gate} 3650 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 150 0 0 {name=MNC0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 120 0 0 {name=l37 lab=c0_n}
-C {lab_pin.sym} 3580 150 0 0 {name=l38 lab=C0}
-C {lab_pin.sym} 3620 180 0 0 {name=l39 lab=GND}
-C {lab_pin.sym} 3620 150 0 0 {name=l40 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -30 0 0 {name=l41 lab=VO}
-C {lab_pin.sym} 4520 30 0 0 {name=l42 lab=c1_n}
-C {lab_pin.sym} 4480 0 0 0 {name=l43 lab=C1}
-C {lab_pin.sym} 4520 0 0 0 {name=l44 lab=VO}
-T {minimum, one select gate} 4550 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 150 0 0 {name=MNC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 120 0 0 {name=l45 lab=c1_n}
-C {lab_pin.sym} 4480 150 0 0 {name=l46 lab=C1}
-C {lab_pin.sym} 4520 180 0 0 {name=l47 lab=GND}
-C {lab_pin.sym} 4520 150 0 0 {name=l48 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l49 lab=VO}
-C {lab_pin.sym} 20 730 0 0 {name=l50 lab=c2_n}
-C {lab_pin.sym} -20 700 0 0 {name=l51 lab=C2}
-C {lab_pin.sym} 20 700 0 0 {name=l52 lab=VO}
-T {minimum, one select gate} 50 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MNC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 820 0 0 {name=l53 lab=c2_n}
-C {lab_pin.sym} -20 850 0 0 {name=l54 lab=C2}
-C {lab_pin.sym} 20 880 0 0 {name=l55 lab=GND}
-C {lab_pin.sym} 20 850 0 0 {name=l56 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MPC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 670 0 0 {name=l57 lab=VO}
-C {lab_pin.sym} 920 730 0 0 {name=l58 lab=c3_n}
-C {lab_pin.sym} 880 700 0 0 {name=l59 lab=C3}
-C {lab_pin.sym} 920 700 0 0 {name=l60 lab=VO}
-T {minimum, one select gate} 950 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 850 0 0 {name=MNC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 820 0 0 {name=l61 lab=c3_n}
-C {lab_pin.sym} 880 850 0 0 {name=l62 lab=C3}
-C {lab_pin.sym} 920 880 0 0 {name=l63 lab=GND}
-C {lab_pin.sym} 920 850 0 0 {name=l64 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MPC4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 670 0 0 {name=l65 lab=VO}
-C {lab_pin.sym} 1820 730 0 0 {name=l66 lab=c4_n}
-C {lab_pin.sym} 1780 700 0 0 {name=l67 lab=C4}
-C {lab_pin.sym} 1820 700 0 0 {name=l68 lab=VO}
-T {minimum, one select gate} 1850 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=MNC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 820 0 0 {name=l69 lab=c4_n}
-C {lab_pin.sym} 1780 850 0 0 {name=l70 lab=C4}
-C {lab_pin.sym} 1820 880 0 0 {name=l71 lab=GND}
-C {lab_pin.sym} 1820 850 0 0 {name=l72 lab=GND}
 T {state decode} 0 1250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPSHRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l73 lab=VO}
-C {lab_pin.sym} 20 1430 0 0 {name=l74 lab=shr}
-C {lab_pin.sym} -20 1400 0 0 {name=l75 lab=shr_n}
-C {lab_pin.sym} 20 1400 0 0 {name=l76 lab=VO}
-T {minimum} 50 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1550 0 0 {name=MNSHRB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1520 0 0 {name=l77 lab=shr}
-C {lab_pin.sym} -20 1550 0 0 {name=l78 lab=shr_n}
-C {lab_pin.sym} 20 1580 0 0 {name=l79 lab=GND}
-C {lab_pin.sym} 20 1550 0 0 {name=l80 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MPSTK0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 0 {name=l81 lab=VO}
 C {lab_pin.sym} 920 1430 0 0 {name=l82 lab=stack_1}
@@ -327,27 +250,6 @@ C {lab_pin.sym} 880 3150 0 0 {name=l214 lab=msb_on}
 C {lab_pin.sym} 920 3180 0 0 {name=l215 lab=GND}
 C {lab_pin.sym} 920 3150 0 0 {name=l216 lab=GND}
 T {share and bus reset} 0 3350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3500 0 0 {name=MPSHA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3470 0 0 {name=l217 lab=VO}
-C {lab_pin.sym} 20 3530 0 0 {name=l218 lab=share_n}
-C {lab_pin.sym} -20 3500 0 0 {name=l219 lab=shr}
-C {lab_pin.sym} 20 3500 0 0 {name=l220 lab=VO}
-T {minimum} 50 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 3500 0 0 {name=MPSHA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 3470 0 0 {name=l221 lab=VO}
-C {lab_pin.sym} 170 3530 0 0 {name=l222 lab=share_n}
-C {lab_pin.sym} 130 3500 0 0 {name=l223 lab=arm_n}
-C {lab_pin.sym} 170 3500 0 0 {name=l224 lab=VO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3650 0 0 {name=MNSHA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3620 0 0 {name=l225 lab=share_n}
-C {lab_pin.sym} -20 3650 0 0 {name=l226 lab=shr}
-C {lab_pin.sym} 20 3680 0 0 {name=l227 lab=share_n_1}
-C {lab_pin.sym} 20 3650 0 0 {name=l228 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3750 0 0 {name=MNSHA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3720 0 0 {name=l229 lab=share_n_1}
-C {lab_pin.sym} -20 3750 0 0 {name=l230 lab=arm_n}
-C {lab_pin.sym} 20 3780 0 0 {name=l231 lab=GND}
-C {lab_pin.sym} 20 3750 0 0 {name=l232 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 3500 0 0 {name=MPSENSE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3470 0 0 {name=l233 lab=WT}
 C {lab_pin.sym} 920 3530 0 0 {name=l234 lab=mct_on}
@@ -367,11 +269,11 @@ T {0.3/2 um: much weaker than the replica, and off while charge_n is low, so it 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3500 0 0 {name=MPGSH0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 3470 0 0 {name=l241 lab=VO}
 C {lab_pin.sym} 1820 3530 0 0 {name=l242 lab=gsh_1}
-C {lab_pin.sym} 1780 3500 0 0 {name=l243 lab=share_n}
+C {lab_pin.sym} 1780 3500 0 0 {name=l243 lab=shr_n}
 C {lab_pin.sym} 1820 3500 0 0 {name=l244 lab=VO}
-T {8 um: MSH is 40 um, turned on only after MRB and MCT are off} 1850 3490 0 0 0.2 0.2 {}
+T {8 um: MSH is 40 um, turned on in share only after MRB and MCT are off} 1850 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3600 0 0 {name=MPGSH1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 3570 0 0 {name=l245 lab=gsh_1}
+C {lab_pin.sym} 1820 3570 0 0 {name=l245 lab=gsh_3}
 C {lab_pin.sym} 1820 3630 0 0 {name=l246 lab=gsh_2}
 C {lab_pin.sym} 1780 3600 0 0 {name=l247 lab=GRB}
 C {lab_pin.sym} 1820 3600 0 0 {name=l248 lab=VO}
@@ -382,7 +284,7 @@ C {lab_pin.sym} 1780 3700 0 0 {name=l251 lab=mct_on}
 C {lab_pin.sym} 1820 3700 0 0 {name=l252 lab=VO}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3850 0 0 {name=MNGSH0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 3820 0 0 {name=l253 lab=GSH}
-C {lab_pin.sym} 1780 3850 0 0 {name=l254 lab=share_n}
+C {lab_pin.sym} 1780 3850 0 0 {name=l254 lab=shr_n}
 C {lab_pin.sym} 1820 3880 0 0 {name=l255 lab=GND}
 C {lab_pin.sym} 1820 3850 0 0 {name=l256 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 3850 0 0 {name=MNGSH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -395,6 +297,16 @@ C {lab_pin.sym} 2120 3820 0 0 {name=l261 lab=GSH}
 C {lab_pin.sym} 2080 3850 0 0 {name=l262 lab=mct_on}
 C {lab_pin.sym} 2120 3880 0 0 {name=l263 lab=GND}
 C {lab_pin.sym} 2120 3850 0 0 {name=l264 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 3500 0 0 {name=MPGSH3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2270 3470 0 0 {name=l700 lab=gsh_1}
+C {lab_pin.sym} 2270 3530 0 0 {name=l701 lab=gsh_3}
+C {lab_pin.sym} 2230 3500 0 0 {name=l702 lab=ARM}
+C {lab_pin.sym} 2270 3500 0 0 {name=l703 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 3850 0 0 {name=MNGSH3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2270 3820 0 0 {name=l704 lab=GSH}
+C {lab_pin.sym} 2270 3880 0 0 {name=l705 lab=GND}
+C {lab_pin.sym} 2230 3850 0 0 {name=l706 lab=ARM}
+C {lab_pin.sym} 2270 3850 0 0 {name=l707 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3500 0 0 {name=MPGRB0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 3470 0 0 {name=l265 lab=VO}
 C {lab_pin.sym} 2720 3530 0 0 {name=l266 lab=grb_1}
@@ -416,175 +328,211 @@ C {lab_pin.sym} 2870 3720 0 0 {name=l277 lab=GRB}
 C {lab_pin.sym} 2830 3750 0 0 {name=l278 lab=GSH}
 C {lab_pin.sym} 2870 3780 0 0 {name=l279 lab=GND}
 C {lab_pin.sym} 2870 3750 0 0 {name=l280 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3500 0 0 {name=MPSEL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 3470 0 0 {name=l281 lab=VO}
-C {lab_pin.sym} 3620 3530 0 0 {name=l282 lab=select_n}
-C {lab_pin.sym} 3580 3500 0 0 {name=l283 lab=GSH}
-C {lab_pin.sym} 3620 3500 0 0 {name=l284 lab=VO}
-T {minimum} 3650 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3650 0 0 {name=MNSEL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 3620 0 0 {name=l285 lab=select_n}
-C {lab_pin.sym} 3580 3650 0 0 {name=l286 lab=GSH}
-C {lab_pin.sym} 3620 3680 0 0 {name=l287 lab=GND}
-C {lab_pin.sym} 3620 3650 0 0 {name=l288 lab=GND}
 T {selects, all in reset and the code bits once MSH is on} 0 4050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MPS0a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4170 0 0 {name=l289 lab=VO}
-C {lab_pin.sym} 20 4230 0 0 {name=l290 lab=gs0_up}
-C {lab_pin.sym} -20 4200 0 0 {name=l291 lab=select_n}
-C {lab_pin.sym} 20 4200 0 0 {name=l292 lab=VO}
-T {4 um: same cell for every bit} 50 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MPS0b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4270 0 0 {name=l293 lab=gs0_up}
-C {lab_pin.sym} 20 4330 0 0 {name=l294 lab=GS0}
-C {lab_pin.sym} -20 4300 0 0 {name=l295 lab=c0_n}
-C {lab_pin.sym} 20 4300 0 0 {name=l296 lab=VO}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 4200 0 0 {name=MPS0c l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 4170 0 0 {name=l297 lab=VO}
-C {lab_pin.sym} 170 4230 0 0 {name=l298 lab=GS0}
-C {lab_pin.sym} 130 4200 0 0 {name=l299 lab=rst_n}
-C {lab_pin.sym} 170 4200 0 0 {name=l300 lab=VO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4450 0 0 {name=MNS0a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4420 0 0 {name=l301 lab=GS0}
-C {lab_pin.sym} -20 4450 0 0 {name=l302 lab=select_n}
-C {lab_pin.sym} 20 4480 0 0 {name=l303 lab=gs0_down}
-C {lab_pin.sym} 20 4450 0 0 {name=l304 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 4450 0 0 {name=MNS0b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 4420 0 0 {name=l305 lab=GS0}
-C {lab_pin.sym} 130 4450 0 0 {name=l306 lab=c0_n}
-C {lab_pin.sym} 170 4480 0 0 {name=l307 lab=gs0_down}
-C {lab_pin.sym} 170 4450 0 0 {name=l308 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4550 0 0 {name=MNS0c l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4520 0 0 {name=l309 lab=gs0_down}
-C {lab_pin.sym} -20 4550 0 0 {name=l310 lab=rst_n}
-C {lab_pin.sym} 20 4580 0 0 {name=l311 lab=GND}
-C {lab_pin.sym} 20 4550 0 0 {name=l312 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4200 0 0 {name=MPS1a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 4170 0 0 {name=l313 lab=VO}
-C {lab_pin.sym} 920 4230 0 0 {name=l314 lab=gs1_up}
-C {lab_pin.sym} 880 4200 0 0 {name=l315 lab=select_n}
-C {lab_pin.sym} 920 4200 0 0 {name=l316 lab=VO}
-T {4 um: same cell for every bit} 950 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4300 0 0 {name=MPS1b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 4270 0 0 {name=l317 lab=gs1_up}
-C {lab_pin.sym} 920 4330 0 0 {name=l318 lab=GS1}
-C {lab_pin.sym} 880 4300 0 0 {name=l319 lab=c1_n}
-C {lab_pin.sym} 920 4300 0 0 {name=l320 lab=VO}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 4200 0 0 {name=MPS1c l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 4170 0 0 {name=l321 lab=VO}
-C {lab_pin.sym} 1070 4230 0 0 {name=l322 lab=GS1}
-C {lab_pin.sym} 1030 4200 0 0 {name=l323 lab=rst_n}
-C {lab_pin.sym} 1070 4200 0 0 {name=l324 lab=VO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4450 0 0 {name=MNS1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 4420 0 0 {name=l325 lab=GS1}
-C {lab_pin.sym} 880 4450 0 0 {name=l326 lab=select_n}
-C {lab_pin.sym} 920 4480 0 0 {name=l327 lab=gs1_down}
-C {lab_pin.sym} 920 4450 0 0 {name=l328 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 4450 0 0 {name=MNS1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 4420 0 0 {name=l329 lab=GS1}
-C {lab_pin.sym} 1030 4450 0 0 {name=l330 lab=c1_n}
-C {lab_pin.sym} 1070 4480 0 0 {name=l331 lab=gs1_down}
-C {lab_pin.sym} 1070 4450 0 0 {name=l332 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4550 0 0 {name=MNS1c l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 4520 0 0 {name=l333 lab=gs1_down}
-C {lab_pin.sym} 880 4550 0 0 {name=l334 lab=rst_n}
-C {lab_pin.sym} 920 4580 0 0 {name=l335 lab=GND}
-C {lab_pin.sym} 920 4550 0 0 {name=l336 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4200 0 0 {name=MPS2a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 4170 0 0 {name=l337 lab=VO}
-C {lab_pin.sym} 1820 4230 0 0 {name=l338 lab=gs2_up}
-C {lab_pin.sym} 1780 4200 0 0 {name=l339 lab=select_n}
-C {lab_pin.sym} 1820 4200 0 0 {name=l340 lab=VO}
-T {4 um: same cell for every bit} 1850 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4300 0 0 {name=MPS2b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 4270 0 0 {name=l341 lab=gs2_up}
-C {lab_pin.sym} 1820 4330 0 0 {name=l342 lab=GS2}
-C {lab_pin.sym} 1780 4300 0 0 {name=l343 lab=c2_n}
-C {lab_pin.sym} 1820 4300 0 0 {name=l344 lab=VO}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 4200 0 0 {name=MPS2c l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 4170 0 0 {name=l345 lab=VO}
-C {lab_pin.sym} 1970 4230 0 0 {name=l346 lab=GS2}
-C {lab_pin.sym} 1930 4200 0 0 {name=l347 lab=rst_n}
-C {lab_pin.sym} 1970 4200 0 0 {name=l348 lab=VO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4450 0 0 {name=MNS2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 4420 0 0 {name=l349 lab=GS2}
-C {lab_pin.sym} 1780 4450 0 0 {name=l350 lab=select_n}
-C {lab_pin.sym} 1820 4480 0 0 {name=l351 lab=gs2_down}
-C {lab_pin.sym} 1820 4450 0 0 {name=l352 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 4450 0 0 {name=MNS2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1970 4420 0 0 {name=l353 lab=GS2}
-C {lab_pin.sym} 1930 4450 0 0 {name=l354 lab=c2_n}
-C {lab_pin.sym} 1970 4480 0 0 {name=l355 lab=gs2_down}
-C {lab_pin.sym} 1970 4450 0 0 {name=l356 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4550 0 0 {name=MNS2c l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 4520 0 0 {name=l357 lab=gs2_down}
-C {lab_pin.sym} 1780 4550 0 0 {name=l358 lab=rst_n}
-C {lab_pin.sym} 1820 4580 0 0 {name=l359 lab=GND}
-C {lab_pin.sym} 1820 4550 0 0 {name=l360 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 4200 0 0 {name=MPS3a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 4170 0 0 {name=l361 lab=VO}
-C {lab_pin.sym} 2720 4230 0 0 {name=l362 lab=gs3_up}
-C {lab_pin.sym} 2680 4200 0 0 {name=l363 lab=select_n}
-C {lab_pin.sym} 2720 4200 0 0 {name=l364 lab=VO}
-T {4 um: same cell for every bit} 2750 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 4300 0 0 {name=MPS3b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 4270 0 0 {name=l365 lab=gs3_up}
-C {lab_pin.sym} 2720 4330 0 0 {name=l366 lab=GS3}
-C {lab_pin.sym} 2680 4300 0 0 {name=l367 lab=c3_n}
-C {lab_pin.sym} 2720 4300 0 0 {name=l368 lab=VO}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 4200 0 0 {name=MPS3c l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2870 4170 0 0 {name=l369 lab=VO}
-C {lab_pin.sym} 2870 4230 0 0 {name=l370 lab=GS3}
-C {lab_pin.sym} 2830 4200 0 0 {name=l371 lab=rst_n}
-C {lab_pin.sym} 2870 4200 0 0 {name=l372 lab=VO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 4450 0 0 {name=MNS3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 4420 0 0 {name=l373 lab=GS3}
-C {lab_pin.sym} 2680 4450 0 0 {name=l374 lab=select_n}
-C {lab_pin.sym} 2720 4480 0 0 {name=l375 lab=gs3_down}
-C {lab_pin.sym} 2720 4450 0 0 {name=l376 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 4450 0 0 {name=MNS3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2870 4420 0 0 {name=l377 lab=GS3}
-C {lab_pin.sym} 2830 4450 0 0 {name=l378 lab=c3_n}
-C {lab_pin.sym} 2870 4480 0 0 {name=l379 lab=gs3_down}
-C {lab_pin.sym} 2870 4450 0 0 {name=l380 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 4550 0 0 {name=MNS3c l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 4520 0 0 {name=l381 lab=gs3_down}
-C {lab_pin.sym} 2680 4550 0 0 {name=l382 lab=rst_n}
-C {lab_pin.sym} 2720 4580 0 0 {name=l383 lab=GND}
-C {lab_pin.sym} 2720 4550 0 0 {name=l384 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 4200 0 0 {name=MPS4a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 4170 0 0 {name=l385 lab=VO}
-C {lab_pin.sym} 3620 4230 0 0 {name=l386 lab=gs4_up}
-C {lab_pin.sym} 3580 4200 0 0 {name=l387 lab=select_n}
-C {lab_pin.sym} 3620 4200 0 0 {name=l388 lab=VO}
-T {4 um: the largest select is 32 um} 3650 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 4300 0 0 {name=MPS4b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 4270 0 0 {name=l389 lab=gs4_up}
-C {lab_pin.sym} 3620 4330 0 0 {name=l390 lab=GS4}
-C {lab_pin.sym} 3580 4300 0 0 {name=l391 lab=c4_n}
-C {lab_pin.sym} 3620 4300 0 0 {name=l392 lab=VO}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 4200 0 0 {name=MPS4c l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3770 4170 0 0 {name=l393 lab=VO}
-C {lab_pin.sym} 3770 4230 0 0 {name=l394 lab=GS4}
-C {lab_pin.sym} 3730 4200 0 0 {name=l395 lab=rst_n}
-C {lab_pin.sym} 3770 4200 0 0 {name=l396 lab=VO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 4450 0 0 {name=MNS4a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 4420 0 0 {name=l397 lab=GS4}
-C {lab_pin.sym} 3580 4450 0 0 {name=l398 lab=select_n}
-C {lab_pin.sym} 3620 4480 0 0 {name=l399 lab=gs4_down}
-C {lab_pin.sym} 3620 4450 0 0 {name=l400 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3750 4450 0 0 {name=MNS4b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3770 4420 0 0 {name=l401 lab=GS4}
-C {lab_pin.sym} 3730 4450 0 0 {name=l402 lab=c4_n}
-C {lab_pin.sym} 3770 4480 0 0 {name=l403 lab=gs4_down}
-C {lab_pin.sym} 3770 4450 0 0 {name=l404 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 4550 0 0 {name=MNS4c l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 4520 0 0 {name=l405 lab=gs4_down}
-C {lab_pin.sym} 3580 4550 0 0 {name=l406 lab=rst_n}
-C {lab_pin.sym} 3620 4580 0 0 {name=l407 lab=GND}
-C {lab_pin.sym} 3620 4550 0 0 {name=l408 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MPS0a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4170 0 0 {name=l708 lab=VO}
+C {lab_pin.sym} 20 4230 0 0 {name=l709 lab=gs0_up}
+C {lab_pin.sym} -20 4200 0 0 {name=l710 lab=RST}
+C {lab_pin.sym} 20 4200 0 0 {name=l711 lab=VO}
+T {minimum: the AOI drives only its own output stage} 50 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MPS0b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4270 0 0 {name=l712 lab=gs0_up}
+C {lab_pin.sym} 20 4330 0 0 {name=l713 lab=gs0_n}
+C {lab_pin.sym} -20 4300 0 0 {name=l714 lab=GSH}
+C {lab_pin.sym} 20 4300 0 0 {name=l715 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 4300 0 0 {name=MPS0c l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 4270 0 0 {name=l716 lab=gs0_up}
+C {lab_pin.sym} 170 4330 0 0 {name=l717 lab=gs0_n}
+C {lab_pin.sym} 130 4300 0 0 {name=l718 lab=C0}
+C {lab_pin.sym} 170 4300 0 0 {name=l719 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4450 0 0 {name=MNS0a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4420 0 0 {name=l720 lab=gs0_n}
+C {lab_pin.sym} 20 4480 0 0 {name=l721 lab=GND}
+C {lab_pin.sym} -20 4450 0 0 {name=l722 lab=RST}
+C {lab_pin.sym} 20 4450 0 0 {name=l723 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4450 0 0 {name=MNS0b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4420 0 0 {name=l724 lab=gs0_n}
+C {lab_pin.sym} 170 4480 0 0 {name=l725 lab=gs0_down}
+C {lab_pin.sym} 130 4450 0 0 {name=l726 lab=GSH}
+C {lab_pin.sym} 170 4450 0 0 {name=l727 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4550 0 0 {name=MNS0c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4520 0 0 {name=l728 lab=gs0_down}
+C {lab_pin.sym} 170 4580 0 0 {name=l729 lab=GND}
+C {lab_pin.sym} 130 4550 0 0 {name=l730 lab=C0}
+C {lab_pin.sym} 170 4550 0 0 {name=l731 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 4200 0 0 {name=MPS0d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 4170 0 0 {name=l732 lab=VO}
+C {lab_pin.sym} 470 4230 0 0 {name=l733 lab=GS0}
+C {lab_pin.sym} 430 4200 0 0 {name=l734 lab=gs0_n}
+C {lab_pin.sym} 470 4200 0 0 {name=l735 lab=VO}
+T {4 um: same stage for every bit, the largest select is 32 um} 500 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 4350 0 0 {name=MNS0d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 4320 0 0 {name=l736 lab=GS0}
+C {lab_pin.sym} 470 4380 0 0 {name=l737 lab=GND}
+C {lab_pin.sym} 430 4350 0 0 {name=l738 lab=gs0_n}
+C {lab_pin.sym} 470 4350 0 0 {name=l739 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4200 0 0 {name=MPS1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 4170 0 0 {name=l740 lab=VO}
+C {lab_pin.sym} 920 4230 0 0 {name=l741 lab=gs1_up}
+C {lab_pin.sym} 880 4200 0 0 {name=l742 lab=RST}
+C {lab_pin.sym} 920 4200 0 0 {name=l743 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4300 0 0 {name=MPS1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 4270 0 0 {name=l744 lab=gs1_up}
+C {lab_pin.sym} 920 4330 0 0 {name=l745 lab=gs1_n}
+C {lab_pin.sym} 880 4300 0 0 {name=l746 lab=GSH}
+C {lab_pin.sym} 920 4300 0 0 {name=l747 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 4300 0 0 {name=MPS1c l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1070 4270 0 0 {name=l748 lab=gs1_up}
+C {lab_pin.sym} 1070 4330 0 0 {name=l749 lab=gs1_n}
+C {lab_pin.sym} 1030 4300 0 0 {name=l750 lab=C1}
+C {lab_pin.sym} 1070 4300 0 0 {name=l751 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4450 0 0 {name=MNS1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4420 0 0 {name=l752 lab=gs1_n}
+C {lab_pin.sym} 920 4480 0 0 {name=l753 lab=GND}
+C {lab_pin.sym} 880 4450 0 0 {name=l754 lab=RST}
+C {lab_pin.sym} 920 4450 0 0 {name=l755 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 4450 0 0 {name=MNS1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 4420 0 0 {name=l756 lab=gs1_n}
+C {lab_pin.sym} 1070 4480 0 0 {name=l757 lab=gs1_down}
+C {lab_pin.sym} 1030 4450 0 0 {name=l758 lab=GSH}
+C {lab_pin.sym} 1070 4450 0 0 {name=l759 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 4550 0 0 {name=MNS1c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 4520 0 0 {name=l760 lab=gs1_down}
+C {lab_pin.sym} 1070 4580 0 0 {name=l761 lab=GND}
+C {lab_pin.sym} 1030 4550 0 0 {name=l762 lab=C1}
+C {lab_pin.sym} 1070 4550 0 0 {name=l763 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4200 0 0 {name=MPS1d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 4170 0 0 {name=l764 lab=VO}
+C {lab_pin.sym} 1370 4230 0 0 {name=l765 lab=GS1}
+C {lab_pin.sym} 1330 4200 0 0 {name=l766 lab=gs1_n}
+C {lab_pin.sym} 1370 4200 0 0 {name=l767 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4350 0 0 {name=MNS1d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 4320 0 0 {name=l768 lab=GS1}
+C {lab_pin.sym} 1370 4380 0 0 {name=l769 lab=GND}
+C {lab_pin.sym} 1330 4350 0 0 {name=l770 lab=gs1_n}
+C {lab_pin.sym} 1370 4350 0 0 {name=l771 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4200 0 0 {name=MPS2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 4170 0 0 {name=l772 lab=VO}
+C {lab_pin.sym} 1820 4230 0 0 {name=l773 lab=gs2_up}
+C {lab_pin.sym} 1780 4200 0 0 {name=l774 lab=RST}
+C {lab_pin.sym} 1820 4200 0 0 {name=l775 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4300 0 0 {name=MPS2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 4270 0 0 {name=l776 lab=gs2_up}
+C {lab_pin.sym} 1820 4330 0 0 {name=l777 lab=gs2_n}
+C {lab_pin.sym} 1780 4300 0 0 {name=l778 lab=GSH}
+C {lab_pin.sym} 1820 4300 0 0 {name=l779 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 4300 0 0 {name=MPS2c l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 4270 0 0 {name=l780 lab=gs2_up}
+C {lab_pin.sym} 1970 4330 0 0 {name=l781 lab=gs2_n}
+C {lab_pin.sym} 1930 4300 0 0 {name=l782 lab=C2}
+C {lab_pin.sym} 1970 4300 0 0 {name=l783 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4450 0 0 {name=MNS2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 4420 0 0 {name=l784 lab=gs2_n}
+C {lab_pin.sym} 1820 4480 0 0 {name=l785 lab=GND}
+C {lab_pin.sym} 1780 4450 0 0 {name=l786 lab=RST}
+C {lab_pin.sym} 1820 4450 0 0 {name=l787 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 4450 0 0 {name=MNS2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 4420 0 0 {name=l788 lab=gs2_n}
+C {lab_pin.sym} 1970 4480 0 0 {name=l789 lab=gs2_down}
+C {lab_pin.sym} 1930 4450 0 0 {name=l790 lab=GSH}
+C {lab_pin.sym} 1970 4450 0 0 {name=l791 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 4550 0 0 {name=MNS2c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 4520 0 0 {name=l792 lab=gs2_down}
+C {lab_pin.sym} 1970 4580 0 0 {name=l793 lab=GND}
+C {lab_pin.sym} 1930 4550 0 0 {name=l794 lab=C2}
+C {lab_pin.sym} 1970 4550 0 0 {name=l795 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 4200 0 0 {name=MPS2d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2270 4170 0 0 {name=l796 lab=VO}
+C {lab_pin.sym} 2270 4230 0 0 {name=l797 lab=GS2}
+C {lab_pin.sym} 2230 4200 0 0 {name=l798 lab=gs2_n}
+C {lab_pin.sym} 2270 4200 0 0 {name=l799 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 4350 0 0 {name=MNS2d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2270 4320 0 0 {name=l800 lab=GS2}
+C {lab_pin.sym} 2270 4380 0 0 {name=l801 lab=GND}
+C {lab_pin.sym} 2230 4350 0 0 {name=l802 lab=gs2_n}
+C {lab_pin.sym} 2270 4350 0 0 {name=l803 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 4200 0 0 {name=MPS3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 4170 0 0 {name=l804 lab=VO}
+C {lab_pin.sym} 2720 4230 0 0 {name=l805 lab=gs3_up}
+C {lab_pin.sym} 2680 4200 0 0 {name=l806 lab=RST}
+C {lab_pin.sym} 2720 4200 0 0 {name=l807 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 4300 0 0 {name=MPS3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 4270 0 0 {name=l808 lab=gs3_up}
+C {lab_pin.sym} 2720 4330 0 0 {name=l809 lab=gs3_n}
+C {lab_pin.sym} 2680 4300 0 0 {name=l810 lab=GSH}
+C {lab_pin.sym} 2720 4300 0 0 {name=l811 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 4300 0 0 {name=MPS3c l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 4270 0 0 {name=l812 lab=gs3_up}
+C {lab_pin.sym} 2870 4330 0 0 {name=l813 lab=gs3_n}
+C {lab_pin.sym} 2830 4300 0 0 {name=l814 lab=C3}
+C {lab_pin.sym} 2870 4300 0 0 {name=l815 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 4450 0 0 {name=MNS3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 4420 0 0 {name=l816 lab=gs3_n}
+C {lab_pin.sym} 2720 4480 0 0 {name=l817 lab=GND}
+C {lab_pin.sym} 2680 4450 0 0 {name=l818 lab=RST}
+C {lab_pin.sym} 2720 4450 0 0 {name=l819 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 4450 0 0 {name=MNS3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 4420 0 0 {name=l820 lab=gs3_n}
+C {lab_pin.sym} 2870 4480 0 0 {name=l821 lab=gs3_down}
+C {lab_pin.sym} 2830 4450 0 0 {name=l822 lab=GSH}
+C {lab_pin.sym} 2870 4450 0 0 {name=l823 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 4550 0 0 {name=MNS3c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 4520 0 0 {name=l824 lab=gs3_down}
+C {lab_pin.sym} 2870 4580 0 0 {name=l825 lab=GND}
+C {lab_pin.sym} 2830 4550 0 0 {name=l826 lab=C3}
+C {lab_pin.sym} 2870 4550 0 0 {name=l827 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 4200 0 0 {name=MPS3d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3170 4170 0 0 {name=l828 lab=VO}
+C {lab_pin.sym} 3170 4230 0 0 {name=l829 lab=GS3}
+C {lab_pin.sym} 3130 4200 0 0 {name=l830 lab=gs3_n}
+C {lab_pin.sym} 3170 4200 0 0 {name=l831 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 4350 0 0 {name=MNS3d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3170 4320 0 0 {name=l832 lab=GS3}
+C {lab_pin.sym} 3170 4380 0 0 {name=l833 lab=GND}
+C {lab_pin.sym} 3130 4350 0 0 {name=l834 lab=gs3_n}
+C {lab_pin.sym} 3170 4350 0 0 {name=l835 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 4200 0 0 {name=MPS4a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 4170 0 0 {name=l836 lab=VO}
+C {lab_pin.sym} 3620 4230 0 0 {name=l837 lab=gs4_up}
+C {lab_pin.sym} 3580 4200 0 0 {name=l838 lab=RST}
+C {lab_pin.sym} 3620 4200 0 0 {name=l839 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 4300 0 0 {name=MPS4b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 4270 0 0 {name=l840 lab=gs4_up}
+C {lab_pin.sym} 3620 4330 0 0 {name=l841 lab=gs4_n}
+C {lab_pin.sym} 3580 4300 0 0 {name=l842 lab=GSH}
+C {lab_pin.sym} 3620 4300 0 0 {name=l843 lab=VO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 4300 0 0 {name=MPS4c l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3770 4270 0 0 {name=l844 lab=gs4_up}
+C {lab_pin.sym} 3770 4330 0 0 {name=l845 lab=gs4_n}
+C {lab_pin.sym} 3730 4300 0 0 {name=l846 lab=C4}
+C {lab_pin.sym} 3770 4300 0 0 {name=l847 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 4450 0 0 {name=MNS4a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 4420 0 0 {name=l848 lab=gs4_n}
+C {lab_pin.sym} 3620 4480 0 0 {name=l849 lab=GND}
+C {lab_pin.sym} 3580 4450 0 0 {name=l850 lab=RST}
+C {lab_pin.sym} 3620 4450 0 0 {name=l851 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 4450 0 0 {name=MNS4b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3770 4420 0 0 {name=l852 lab=gs4_n}
+C {lab_pin.sym} 3770 4480 0 0 {name=l853 lab=gs4_down}
+C {lab_pin.sym} 3730 4450 0 0 {name=l854 lab=GSH}
+C {lab_pin.sym} 3770 4450 0 0 {name=l855 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 4550 0 0 {name=MNS4c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3770 4520 0 0 {name=l856 lab=gs4_down}
+C {lab_pin.sym} 3770 4580 0 0 {name=l857 lab=GND}
+C {lab_pin.sym} 3730 4550 0 0 {name=l858 lab=C4}
+C {lab_pin.sym} 3770 4550 0 0 {name=l859 lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4050 4200 0 0 {name=MPS4d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4070 4170 0 0 {name=l860 lab=VO}
+C {lab_pin.sym} 4070 4230 0 0 {name=l861 lab=GS4}
+C {lab_pin.sym} 4030 4200 0 0 {name=l862 lab=gs4_n}
+C {lab_pin.sym} 4070 4200 0 0 {name=l863 lab=VO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 4350 0 0 {name=MNS4d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4070 4320 0 0 {name=l864 lab=GS4}
+C {lab_pin.sym} 4070 4380 0 0 {name=l865 lab=GND}
+C {lab_pin.sym} 4030 4350 0 0 {name=l866 lab=gs4_n}
+C {lab_pin.sym} 4070 4350 0 0 {name=l867 lab=GND}
 T {wire loads at 0.17 fF/um, the signal wire capacitance of the kit's OpenROAD platform} 0 4850 0 0 0.3 0.3 {}
-T {Floor plan: the selects and the RST and code inverters sit under the array's switches, the rest under the plate switches 200 um away, each output stage below its own switch.} 0 4900 0 0 0.2 0.2 {}
+T {Floor plan: the selects sit under the array's switches, the rest under the plate switches 200 um away, each output stage below its own switch.} 0 4900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 50 5000 0 0 {name=CW1 model=cparasitic C=17f spiceprefix=X}
 C {lab_pin.sym} 50 4970 0 0 {name=l604 lab=ARM}
 C {lab_pin.sym} 50 5030 0 0 {name=l605 lab=GND}
@@ -628,7 +576,7 @@ T {GRB, 200 um from the plate group to MRB} 3220 5040 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 50 5250 0 0 {name=CW11 model=cparasitic C=34f spiceprefix=X}
 C {lab_pin.sym} 50 5220 0 0 {name=l624 lab=GSH}
 C {lab_pin.sym} 50 5280 0 0 {name=l625 lab=GND}
-T {GSH, 200 um to the select inverter} 70 5290 0 0 0.15 0.15 {}
+T {GSH, 200 um to the selects} 70 5290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 400 5250 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 400 5220 0 0 {name=l626 lab=GS0}
 C {lab_pin.sym} 400 5280 0 0 {name=l627 lab=GND}
@@ -673,14 +621,6 @@ C {sg13g2_pr/cap_cpara.sym} 400 5500 0 0 {name=CW22 model=cparasitic C=4f spicep
 C {lab_pin.sym} 400 5470 0 0 {name=l646 lab=shr_n}
 C {lab_pin.sym} 400 5530 0 0 {name=l647 lab=GND}
 T {shr_n, 25 um} 420 5540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 750 5500 0 0 {name=CW23 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 750 5470 0 0 {name=l648 lab=rst_n}
-C {lab_pin.sym} 750 5530 0 0 {name=l649 lab=GND}
-T {rst_n, 25 um} 770 5540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5500 0 0 {name=CW24 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1100 5470 0 0 {name=l650 lab=select_n}
-C {lab_pin.sym} 1100 5530 0 0 {name=l651 lab=GND}
-T {select_n, 25 um} 1120 5540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1450 5500 0 0 {name=CW25 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1450 5470 0 0 {name=l652 lab=stack}
 C {lab_pin.sym} 1450 5530 0 0 {name=l653 lab=GND}
