@@ -52,6 +52,76 @@ Driver wire loads
   stack delay at ss 14.56 ns against 14.49 ns before (pumpcell and stack_delay benches, pump cell
   extracted, driver schematic).
 
+Bottom-plate interlock row
+  The ground switch MCB and the VBAT switch MSB each wait for the other to be off, but the gap rows
+  stay positive without either interlock (entry "Bottom-plate interlocks not shown by the gap rows"),
+  because the two gate chains race to within 40 ps and nothing in the nominal bench delays one of
+  them. The pumpcell bench therefore carries two more slices, each with the gate of the switch that
+  turns off first loaded with seven times that switch's own gate capacitance (200 fF on GCB against
+  28 fF for MCB, 1.25 pF on GSB against 177 fF for MSB and the well switches). Only an interlock can
+  hold the other switch back behind such a slowed gate. Each switch counts as conducting from the
+  constant-current threshold, 0.1 uA times W/L with VBAT across it, read from a replica of the switch
+  on buffered copies of its gate and of VBAT. driver_gap_interlock takes the lower of the stack-entry
+  gap of the slice with the slow MCB and the stack-exit gap of the slice with the slow MSB, and must
+  be at least 0 ns, so that the two switches never conduct at once.
+
+  The slips are those of the entry "Bottom-plate interlocks not shown by the gap rows", applied to
+  copies of the driver of commit abf6a0b (the bench of commit 777da8a, which gives the same gaps).
+  Figures are in ns, pump cell extracted and driver schematic.
+
+  ====================================  ======  ======  ======
+  driver_gap_interlock                  tt      ss      ff
+  ====================================  ======  ======  ======
+  design (commit abf6a0b)               0.191   0.303   0.084
+  VBAT switch gate on GRB, not GCB      -0.193  -0.171  -0.227
+  ground switch gate on GST, not GSB    -0.089  -0.030  -0.151
+  ====================================  ======  ======  ======
+
+  On the same copies the gap rows at 0.4 V still pass (stack entry 0.038, 0.053 and 0.023 ns with the
+  first slip, stack exit 0.036, 0.048 and 0.020 ns with the second). The two slices add about 30 s to
+  each corner of the bench (about 47 CPU seconds in place of 17 at tt).
+
+Driver transistor count
+  The four drivers held 408 of the 600 transistors of the whole pump. Two groups were folded without
+  changing the logic of any output. The share NAND of shr and arm_n, with the inverter that made shr,
+  is now the first two inputs of the GSH gate, a NOR of shr_n, ARM, GRB and mct_on, and the SHR
+  inverter is 2 um since it drives that gate. The selects, GS = RST or (GSH and the code bit), are each an AOI of RST,
+  GSH and the code bit with a 4 um output stage, in place of the RST, select and five code inverters
+  and a six-transistor gate for each bit. Each driver now has 94 transistors in place of 102, and the
+  pump 568 in place of 600.
+
+  A steady deck cut to 1.5 us (tt, VBAT 0.78 V, 200 uA, pump cell extracted, other blocks schematic,
+  a scratch copy outside the repository) was run with the driver of commit abf6a0b and with that of
+  commit 0fff9d3, side by side in the same hour. It took 219.1 CPU seconds with 12,629 accepted time
+  points before and 199.9 CPU seconds with 12,576 after, a ratio of 0.912.
+
+  The pumpcell and stack_delay benches (pump cell extracted, driver schematic) gave these figures
+  before (commit abf6a0b) and after (commit 0fff9d3).
+
+  ==============================  ===============  ===============  ===============
+  Figure                          tt               ss               ff
+  ==============================  ===============  ===============  ===============
+  driver charge per fire (pC)     1.718 / 1.595    1.651 / 1.538    1.865 / 1.724
+  pumpcell_reserve                0.3657 / 0.3619  0.6268 / 0.6207  0.2634 / 0.2603
+  stack-entry gap (ns)            0.190 / 0.190    0.237 / 0.236    0.150 / 0.149
+  stack-exit gap (ns)             0.149 / 0.149    0.185 / 0.184    0.121 / 0.120
+  share gap (ns)                  0.684 / 0.772    0.537 / 0.643    0.776 / 0.858
+  driver_gap_interlock (ns)       0.191 / 0.191    0.303 / 0.300    0.084 / 0.084
+  stack delay (ns)                11.307 / 11.307  14.544 / 14.547  9.122 / 9.124
+  vtop_peak of this bench (V)     1.307 / 1.307    1.317 / 1.317    1.371 / 1.371
+  pumpcell_gain (%)               0.214 / 0.215    0.469 / 0.470    0.153 / 0.153
+  ==============================  ===============  ===============  ===============
+
+  The share gap grows by 0.08 to 0.11 ns, as expected from four PMOS in series in the GSH gate in
+  place of three. The driver charge falls by 7 to 8%.
+
+  With the driver of commit 0fff9d3, the VBAT ramp bench at ff gave soa_overs 0 (highest pair
+  1.542 V), top_plate_peak 1.337 V, well_peak 1.337 V, ripple 22.7 and 25.0 mV and a ripple change of
+  2.3 mV, and the start-up bench at ss, VBAT 0.72 V, gave soa_overs 0 (highest pair 1.525 V), a settling
+  time of 3.967 us, a peak of 1.214 V and a release level of 0.7147 V (one run each, pump cell
+  extracted, other blocks schematic, 19.6 and 11.6 CPU minutes). The other whole-pump benches and
+  corners were not run with this driver.
+
 Comparator and divider
 ----------------------
 
@@ -402,13 +472,22 @@ Device limits at the accepted time points
 Planted driver fault
 --------------------
 
-The planted slip in pumpdrv (tests/faults/pumpdrv_share_sense.patch) connects the third input of the
-share gate to the logic signal charge in place of mct_on, so the share switch waits for the logic that
-turns the top-plate charge switch off and not for the switch itself. On commit f80af29 the pumpcell
-bench gives a share gap of -0.042 ns at tt, -0.307 ns at ss, -0.359 ns at ss_bcs and -0.026 ns at ff
-at 0.72 V, so driver_gap_share fails there. At ff the gap stays at +0.020 ns and at ff_wcs at +0.033 ns,
-so the slip is not caught at the ff corner (schematic). With the driver's wire loads the same slip
-gives -0.175 ns at ss but +0.029 ns at tt and +0.067 ns at ff (pumpcell bench), so only ss catches it.
+Two slips are planted in pumpdrv. The first (tests/faults/pumpdrv_bottom_interlock.patch) gives the
+series input of the VBAT switch's gate NOR GRB in place of GCB, so the VBAT switch no longer waits for
+the ground switch. On a copy of commit 0fff9d3 with the patch applied, driver_gap_interlock gives
+-0.193 ns at tt, -0.183 ns at ss and -0.227 ns at ff against 0.191, 0.300 and 0.084 ns on the clean
+design, so the row fails at every corner (pumpcell bench, pump cell extracted, driver schematic). The
+ground switch's gate on GST in place of GSB, on the same commit, gives -0.090, -0.030 and -0.151 ns.
+
+The second (tests/faults/pumpdrv_share_sense.patch) connects the share gate's mct_on input to the
+logic signal charge, so the share switch waits for the logic that turns the top-plate charge switch
+off and not for the switch itself. On commit f80af29 the pumpcell bench gives a share gap of
+-0.042 ns at tt, -0.307 ns at ss, -0.359 ns at ss_bcs and -0.026 ns at ff at 0.72 V, so
+driver_gap_share fails there. At ff the gap stays at +0.020 ns and at ff_wcs at +0.033 ns, so the slip
+is not caught at the ff corner (schematic). With the driver's wire loads the same slip gives -0.175 ns
+at ss but +0.029 ns at tt and +0.067 ns at ff (pumpcell bench), so only ss catches it.
+On commit 0fff9d3 it gives +0.085 ns at tt, -0.101 ns at ss and +0.110 ns at ff, so it is still
+caught at ss only.
 
 Bottom-plate interlocks not shown by the gap rows
   Each of the following slips was run on the pumpcell bench at tt, ss and ff on commit d975de9, and
@@ -418,7 +497,7 @@ Bottom-plate interlocks not shown by the gap rows
   chain and the VBAT switch's buffer race to within 40 ps, and the 0.4 V thresholds of the gap rows place
   that race on the passing side. Exchanging the two feedback nets stops the drivers altogether, and the
   bench then has no figure. The interlocks are therefore needed for margin, and no gap row at 0.4 V
-  shows that they are in place.
+  shows that they are in place. driver_gap_interlock does (entry "Bottom-plate interlock row").
 
 Comparator offset and supply current
 ------------------------------------
