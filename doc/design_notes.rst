@@ -93,7 +93,11 @@ Driver transistor count
   A steady deck cut to 1.5 us (tt, VBAT 0.78 V, 200 uA, pump cell extracted, other blocks schematic,
   a scratch copy outside the repository) was run with the driver of commit abf6a0b and with that of
   commit 0fff9d3, side by side in the same hour. It took 219.1 CPU seconds with 12,629 accepted time
-  points before and 199.9 CPU seconds with 12,576 after, a ratio of 0.912.
+  points before and 199.9 CPU seconds with 12,576 after, a ratio of 0.912. The steady bench itself
+  at tt, VBAT 0.72 V and 200 uA, run the same way with signoff sim, took 625.1 and 576.6 CPU seconds
+  (ratio 0.922). Its mean VO moved from 1.2019 to 1.2020 V, the ripple from 21.18 to 21.01 mV, the
+  efficiency from 62.83 to 63.60% and the settled firing fraction from 0.656 to 0.625, with a code
+  span of 1 in both.
 
   The pumpcell and stack_delay benches (pump cell extracted, driver schematic) gave these figures
   before (commit abf6a0b) and after (commit 0fff9d3).
