@@ -29,88 +29,105 @@ xqrun qrunload qrun vdd 0 sg13g2_inv_1
 
 * longest register paths
 * Copies of two register paths of the routed cahrex_ctrl (ctrl_flow) at the slow corner. The critical one
-* starts at armed_q, which only changes once after each release, so the longest path that starts at a
-* register changing while the pump runs (top_q through the code step into code[2]) is copied as well and
-* the longer of the two is timed. Both launch flops share one clock here, while the routed armed_q takes
-* the hold gate's clock. An inverter on each launch flop's Q feeds its D, so rising and falling launches
-* alternate, at the cost of one inverter input more on Q. Side inputs are tied to levels that pass the
-* edge, every net carries the other gate inputs that it drives in the routed netlist, and each net's wire
-* capacitance is the flow's extracted figure.
+* starts at armed_q, which changes only once after each release, so the longest path that starts at a
+* register changing while the pump runs (phase_q[1] through the level compare and the code step into
+* code[1]) is copied as well and the longer of the two is timed. Launch and capture flops share one clock
+* here, while the routed armed_q and code[1] take the hold gate's clock and phase_q[1] the register clock.
+* An inverter on each launch flop's Q feeds its D, so rising and falling launches alternate, at the cost
+* of one inverter input more on Q. Side inputs are tied to levels that pass the edge, every net carries
+* the other gate inputs that it drives in the routed netlist, and each net's wire capacitance is the
+* flow's extracted figure.
 vclk clksrc 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n)
 rclk clksrc clk 100
 
-* armed_q into phase_q[0] (6 gates)
+* armed_q into code[1] (7 gates)
 xarmed armed clk armedd vdd vdd 0 sg13g2_dfrbpq_1
 xarmedtoggle armedd armed vdd 0 sg13g2_inv_1
-xarmed1 a1 0 armed vdd 0 sg13g2_nand2b_2
-xarmed2 a2 a1 vdd 0 sg13g2_inv_1
-xarmed3 a3 vdd a2 0 vdd 0 sg13g2_a21oi_1
-xarmed4 a4 0 a3 vdd vdd 0 sg13g2_o21ai_1
-xarmed5 a5 0 a4 vdd vdd 0 sg13g2_o21ai_1
-xarmed6 da vdd a5 0 vdd 0 sg13g2_a21oi_1
+xarmed1 a1 armed vdd 0 sg13g2_buf_1
+xarmed2 a2 0 a1 vdd 0 sg13g2_nand2b_2
+xarmed3 a3 a2 vdd 0 sg13g2_inv_4
+xarmed4 a4 vdd a3 vdd 0 sg13g2_nand2_2
+xarmed5 a5 0 0 a4 0 vdd 0 sg13g2_nor4_2
+xarmed6 a6 vdd a5 0 vdd 0 sg13g2_a21oi_1
+xarmed7 da vdd a6 vdd 0 sg13g2_xnor2_1
 xarmedcapture qa clk da vdd vdd 0 sg13g2_dfrbpq_1
 xarmedqload qaload qa vdd 0 sg13g2_inv_1
 
-* top_q into code[2] (6 gates)
-xtop top clk topd vdd vdd 0 sg13g2_dfrbpq_1
-xtoptoggle topd top vdd 0 sg13g2_inv_1
-xtop1 t1 top vdd 0 sg13g2_buf_1
-xtop2 t2 t1 vdd vdd vdd 0 sg13g2_and3_1
-xtop3 t3 vdd vdd vdd t2 vdd 0 sg13g2_nand4_1
-xtop4 t4 vdd t3 vdd 0 sg13g2_xnor2_1
-xtop5 dt 0 0 t4 vdd 0 vdd 0 sg13g2_a221oi_1
-xtopcapture qt clk dt vdd vdd 0 sg13g2_dfrbpq_1
-xtopqload qtload qt vdd 0 sg13g2_inv_1
+* phase_q[1] into code[1] (6 gates)
+xphase phase clk phased vdd vdd 0 sg13g2_dfrbpq_1
+xphasetoggle phased phase vdd 0 sg13g2_inv_1
+xphase1 p1 phase vdd 0 sg13g2_buf_1
+xphase2 p2 p1 vdd 0 sg13g2_inv_1
+xphase3 p3 p2 vdd vdd 0 sg13g2_and2_1
+xphase4 p4 0 0 0 p3 vdd 0 sg13g2_nor4_2
+xphase5 p5 vdd p4 0 vdd 0 sg13g2_a21oi_1
+xphase6 dp vdd p5 vdd 0 sg13g2_xnor2_1
+xphasecapture qp clk dp vdd vdd 0 sg13g2_dfrbpq_1
+xphaseqload qpload qp vdd 0 sg13g2_inv_1
 
 * fan-out along the armed_q path
-xaload1 aopen1 armed 0 0 vdd 0 sg13g2_nand3_1
-xaload2 aopen2 armed vdd 0 sg13g2_buf_1
-xaload3 aopen3 0 armed 0 vdd 0 sg13g2_and3_1
-xaload4 aopen4 armed 0 0 0 vdd 0 sg13g2_and4_1
-xaload5 aopen5 armed 0 vdd 0 sg13g2_nand2_1
-xaload6 aopen6 0 armed vdd 0 sg13g2_nand2b_1
-xaload7 aopen7 armed 0 0 vdd 0 sg13g2_a21oi_1
-xaload8 aopen8 0 a1 0 0 vdd 0 sg13g2_a22oi_1
-xaload9 aopen9 0 a1 0 vdd 0 sg13g2_nor3_1
-xaload10 aopen10 0 a1 0 vdd 0 sg13g2_o21ai_1
-xaload11 aopen11 0 a1 vdd 0 sg13g2_nand2_1
-xaload12 aopen12 0 a1 0 vdd 0 sg13g2_nor3_1
-xaload13 aopen13 clk a2 vdd vdd 0 sg13g2_dfrbpq_1
-xaload14 aopen14 0 0 a2 vdd 0 sg13g2_mux2_1
-xaload15 aopen15 0 a2 0 vdd 0 sg13g2_o21ai_1
-xaload16 aopen16 0 a2 vdd 0 sg13g2_nand2_1
+xaload1 aopen1 armed 0 vdd 0 sg13g2_nand2_1
+xaload2 aopen2 0 armed vdd 0 sg13g2_nand2b_1
+xaload3 aopen3 armed 0 0 vdd 0 sg13g2_a21oi_1
+xaload4 aopen4 0 a1 0 vdd 0 sg13g2_nand3_1
+xaload5 aopen5 a1 0 0 0 vdd 0 sg13g2_nand4_1
+xaload6 aopen6 a1 0 vdd 0 sg13g2_or2_1
+xaload7 aopen7 a1 0 vdd 0 sg13g2_and2_1
+xaload8 aopen8 a1 0 0 vdd 0 sg13g2_a21oi_1
+xaload9 aopen9 a1 0 0 vdd 0 sg13g2_a21oi_1
+xaload10 aopen10 a1 vdd 0 sg13g2_inv_1
+xaload11 aopen11 0 a2 vdd 0 sg13g2_nand2_1
+xaload12 aopen12 0 a2 0 vdd 0 sg13g2_o21ai_1
+xaload13 aopen13 0 a2 0 0 vdd 0 sg13g2_a22oi_1
+xaload14 aopen14 0 0 a3 vdd 0 sg13g2_mux2_1
+xaload15 aopen15 0 a3 0 vdd 0 sg13g2_a21oi_1
+xaload16 aopen16 a3 0 0 0 vdd 0 sg13g2_a22oi_1
+xaload17 aopen17 clk a3 vdd vdd 0 sg13g2_dfrbpq_1
+xaload18 aopen18 a4 0 0 vdd 0 sg13g2_o21ai_1
+xaload19 aopen19 0 a5 vdd 0 sg13g2_nor2_1
+xaload20 aopen20 0 0 0 a5 vdd 0 sg13g2_a22oi_1
+xaload21 aopen21 0 0 0 a5 vdd 0 sg13g2_a22oi_1
+xaload22 aopen22 0 a5 0 vdd 0 sg13g2_a21o_1
 
-* fan-out along the top_q path
-xtload1 topen1 top 0 0 vdd 0 sg13g2_o21ai_1
-xtload2 topen2 0 0 top vdd 0 sg13g2_a21o_1
-xtload3 topen3 top 0 0 0 vdd 0 sg13g2_a22oi_1
-xtload4 topen4 0 0 top vdd 0 sg13g2_a21oi_1
-xtload5 topen5 top 0 0 vdd 0 sg13g2_nand3_1
-xtload6 topen6 t1 0 0 vdd 0 sg13g2_nor3_1
-xtload7 topen7 t1 0 0 vdd 0 sg13g2_nor3_1
-xtload8 topen8 t1 0 0 vdd 0 sg13g2_a21oi_1
-xtload9 topen9 t1 0 vdd 0 sg13g2_nor2_2
-xtload10 topen10 0 t2 vdd 0 sg13g2_and2_1
-xtload11 topen11 0 t3 0 vdd 0 sg13g2_a21oi_1
-xtload12 topen12 0 t3 vdd 0 sg13g2_nand2_1
+* fan-out along the phase_q[1] path
+xpload1 popen1 0 phase 0 vdd 0 sg13g2_a21oi_1
+xpload2 popen2 p1 0 0 0 0 vdd 0 sg13g2_a221oi_1
+xpload3 popen3 p1 0 0 vdd 0 sg13g2_a21oi_1
+xpload4 popen4 p1 0 vdd 0 sg13g2_nor2_1
+xpload5 popen5 p1 0 0 vdd 0 sg13g2_a21oi_1
+xpload6 popen6 p1 0 vdd 0 sg13g2_nand2_1
+xpload7 popen7 p1 0 vdd 0 sg13g2_nor2_1
+xpload8 popen8 0 p1 vdd 0 sg13g2_xnor2_1
+xpload9 popen9 0 0 p2 0 vdd 0 sg13g2_a22oi_1
+xpload10 popen10 0 p2 0 vdd 0 sg13g2_o21ai_1
+xpload11 popen11 p2 0 vdd 0 sg13g2_nand2_1
+xpload12 popen12 0 p2 0 vdd 0 sg13g2_a21o_1
+xpload13 popen13 0 p2 0 vdd 0 sg13g2_a21oi_1
+xpload14 popen14 0 p2 0 vdd 0 sg13g2_a21oi_1
+xpload15 popen15 0 p4 vdd 0 sg13g2_nor2_1
+xpload16 popen16 0 0 0 p4 vdd 0 sg13g2_a22oi_1
+xpload17 popen17 0 0 0 p4 vdd 0 sg13g2_a22oi_1
+xpload18 popen18 0 p4 0 vdd 0 sg13g2_a21o_1
 
 * wire loads
-xwarmed armed 0 cparasitic C=9.1f
-xwa1 a1 0 cparasitic C=6.4f
-xwa2 a2 0 cparasitic C=8.4f
-xwa3 a3 0 cparasitic C=0.8f
-xwa4 a4 0 cparasitic C=1.6f
-xwa5 a5 0 cparasitic C=1.1f
-xwda da 0 cparasitic C=0.8f
-xwtop top 0 cparasitic C=8.0f
-xwt1 t1 0 cparasitic C=5.7f
-xwt2 t2 0 cparasitic C=2.7f
-xwt3 t3 0 cparasitic C=4.8f
-xwt4 t4 0 cparasitic C=0.6f
-xwdt dt 0 cparasitic C=0.8f
+xwarmed armed 0 cparasitic C=2.8f
+xwa1 a1 0 cparasitic C=11.3f
+xwa2 a2 0 cparasitic C=3.2f
+xwa3 a3 0 cparasitic C=7.4f
+xwa4 a4 0 cparasitic C=1.1f
+xwa5 a5 0 cparasitic C=8.6f
+xwa6 a6 0 cparasitic C=0.5f
+xwda da 0 cparasitic C=0.2f
+xwphase phase 0 cparasitic C=1.1f
+xwp1 p1 0 cparasitic C=10.4f
+xwp2 p2 0 cparasitic C=8.1f
+xwp3 p3 0 cparasitic C=0.9f
+xwp4 p4 0 cparasitic C=8.6f
+xwp5 p5 0 cparasitic C=0.5f
+xwdp dp 0 cparasitic C=0.2f
 
 .control
-save vdd clk da dt qa qt clklow qlow clkrun qrun
+save vdd clk da dp qa qp clklow qlow clkrun qrun
 tran 10p 360n
 meas tran supply find v(vdd) at=20n
 let half = supply / 2
@@ -132,17 +149,17 @@ print dff_reset_ok
 * path delays, one rising and one falling launch each
 meas tran armed_first trig v(clk) val=$&half rise=4 targ v(da) val=$&half td=175n cross=1
 meas tran armed_second trig v(clk) val=$&half rise=5 targ v(da) val=$&half td=225n cross=1
-meas tran top_first trig v(clk) val=$&half rise=4 targ v(dt) val=$&half td=175n cross=1
-meas tran top_second trig v(clk) val=$&half rise=5 targ v(dt) val=$&half td=225n cross=1
+meas tran phase_first trig v(clk) val=$&half rise=4 targ v(dp) val=$&half td=175n cross=1
+meas tran phase_second trig v(clk) val=$&half rise=5 targ v(dp) val=$&half td=225n cross=1
 let path_armed_ns = 1e9 * max(armed_first, armed_second)
-let path_top_ns = 1e9 * max(top_first, top_second)
-let path_ns = max(path_armed_ns, path_top_ns)
+let path_phase_ns = 1e9 * max(phase_first, phase_second)
+let path_ns = max(path_armed_ns, path_phase_ns)
 
 * The setup time is the largest entry of the D setup tables of sg13g2_dfrbpq_1 in the kit's slow Liberty
 * (sg13g2_stdcell_slow_1p08V_125C.lib, 0.83 ns). The kit has no Liberty below 1.08 V, so the figure is
 * optimistic at 0.72 V.
 let setup_ns = 0.83
 let slot_slack_ns = 50 - path_ns - setup_ns
-print path_armed_ns path_top_ns path_ns slot_slack_ns
+print path_armed_ns path_phase_ns path_ns slot_slack_ns
 .endc
 .end
