@@ -824,15 +824,45 @@ Activity run with three fires in eight
 
 Critical path after the hold-off
   The ctrl_path bench first copied a path from a netlist that was synthesised before the fast-step
-  hold-off, and then the path from history_q[3] into code[2], which went with the window search. It now
-  copies two register paths of the routed netlist of the firing-level search. The slow-corner critical
-  path runs from armed_q through the fire decode and the level's next count into phase_q[0] (6 gates,
-  47.58 ns of setup slack in OpenSTA). Because armed_q changes only once after each release, the bench
-  also copies the longest path from a register that changes while the pump runs, from top_q through a
-  buffer, the level compare and the code step into code[2] (6 cells, 47.70 ns). Each net carries its
-  other gate inputs and its extracted wire capacitance. With kit cells as transistors at the corner's
-  VBAT, the top_q path is the longer and takes 9.4, 3.6 and 1.8 ns at ss, tt and ff, which leaves 39.8,
-  45.5 and 47.4 ns of the slot. The armed_q path takes 7.2, 3.0 and 1.5 ns (one run each).
+  hold-off, then the path from history_q[3] into code[2], which went with the window search, and then
+  armed_q into phase_q[0] and top_q into code[2] of an earlier netlist of the firing-level search. It
+  now copies two register paths of the routed netlist of the RTL at commit eceff77, in which armed_q
+  holds once set, the hold gate also opens while run_q is low and a step down restarts the level at 11. The slow-corner
+  critical path runs from armed_q through a buffer, the fire decode, the level compare and the code step
+  into code[1] (7 gates, 47.46 ns of setup slack in OpenSTA). Because armed_q changes only once after
+  each release, the bench also copies the longest path from a register that changes while the pump
+  runs, from phase_q[1] through a buffer, the level compare and the code step into code[1] (6 gates,
+  1.79 ns from clock to D, 47.73 ns of slack). The paths from the code into phase_q[2] have less slack
+  (47.58 ns from code[0]) only because they launch on the hold gate's clock and are captured on the
+  register clock, which is 0.27 ns earlier in that check. Their gates take 1.46 ns, and the bench clocks
+  every flop from one clock. Each net carries its other gate inputs and its extracted wire capacitance.
+
+  With kit cells as transistors at the corner's VBAT (ctrl_path bench at commit f0873fc, one run at
+  each corner), the armed_q path is the longer at every corner, and dff_reset_ok is 1 at each.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - VBAT
+       - armed_q path
+       - phase_q[1] path
+       - Slack in the slot
+     * - ss
+       - 0.72 V
+       - 9.62 ns
+       - 9.13 ns
+       - 39.55 ns
+     * - tt
+       - 0.78 V
+       - 3.79 ns
+       - 3.60 ns
+       - 45.38 ns
+     * - ff
+       - 0.86 V
+       - 1.87 ns
+       - 1.77 ns
+       - 47.30 ns
 
 Strobe gate timing
   OpenSTA infers no clock-gating check on the kit's and2 that forms STROBE from clk and run_q, so the
