@@ -294,7 +294,7 @@ and some in Icarus alone. No binding row failed on the model. The findings:
      - The ctrl_path bench copied a path from history_q[3], which no longer exists. The routed
        netlist's longest register path is now 2.32 ns (armed_q into phase_q), shorter than the copy.
      - minor
-     - The bench now copies two paths of the routed search: armed_q into phase_q[0], the netlist's critical path, which changes only after a release, and top_q into code[2], the longest from a register that changes while the pump runs. The longer takes 9.38 ns at ss and VBAT 0.72 V, which leaves 39.79 ns of the slot (kit cells as transistors, commit d57fca0).
+     - The bench now copies two paths of the routed search: armed_q into phase_q[0], the netlist's critical path, which changes only after a release, and top_q into code[2], the longest from a register that changes while the pump runs. The longer takes 9.38 ns at ss and VBAT 0.72 V, which leaves 39.79 ns of the slot (kit cells as transistors, commit d57fca0). After the strobe's upset fix and the faster search the copies were taken again from the routed search of commit cddd826: armed_q into code[1], the netlist's critical path (7 gates, 47.46 ns of slack at the slow corner), and phase_q[1] into code[1] (6 gates). The longer takes 9.62 ns at ss and VBAT 0.72 V, which leaves 39.55 ns of the slot (kit cells as transistors, commit f0873fc).
      - logic_path_slot.
    * - C6
      - The model's parameter files of the review carried the 32.1 kohm stand-in of the old controller.
@@ -303,3 +303,73 @@ and some in Icarus alone. No binding row failed on the model. The findings:
      - minor
      - The model bench takes the stand-in from the netlist in every CI run.
      - model rows at every corner.
+
+Review of the closed specification
+----------------------------------
+
+The design of commit a7c1231 was read (the controller RTL, the comparator schematic, the device-limit
+check at the accepted time points, the VBAT-ramp, no-load and steady decks, the sign-off configuration
+and the pending list) and its search was run on the real-number model in Icarus. The findings and what
+covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L13
+     - The strobe enable run_q was set only on a falling edge of the hold gate's clock, and that gate
+       opened only until the ring was armed, while the synchroniser's first stage was low, or for a
+       code step. If run_q was cleared alone with the ring armed (a runt or an upset), no strobe came
+       and dec held its last decision. At code 31 with every decision a skip (no load, 0.78 V) or at
+       code 0 with every decision a fire (0.72 V, 200 uA) no step is asked, so the gate stayed shut. With
+       run_q forced low for 0.3 ns an RTL bench around the model saw no strobe in the next 20 us, and
+       VO left the window within about 3 us.
+     - serious
+     - The hold gate also opens while run_q is low, and armed_q holds once it is set, so an upset
+       costs one strobe and no unarmed slot. In regulation the gate opens in the same slots as before.
+       The routed controller draws 19.73 uW at the set point and 11.72 uW with the no-load decisions
+       (ctrl_flow, commit cddd826), and the stand-ins on VO are 73.0 and 122.9 kohm.
+     - ctrl_reset: a forced runt on run_q at code 31 with every decision a skip, and at code 0 with
+       every decision a fire, must each see a strobe within three slots and 20 strobes in the next 20
+       slots. Both cases fail on the RTL of commit a7c1231. ctrl_power.
+   * - L14
+     - A step down restarted the firing level at 8, so the code moved toward more gain at most every
+       second slot, about 10 codes/us, against the 15.5 codes/us that a fall of VBAT from 0.86 to
+       0.72 V in 2 us needs at 200 uA. On the model that fall left VO at 1.157 V at ss (1.153 V at
+       ff) and at 1.148 V with the comparator's offset at 2 sigma, and a fall in 200 ns held VO near
+       1.116 V for about 2 us. A fast fall is a real case, because a radio or sensor on the same cell
+       pulls VBAT down through its 10 ohm.
+     - medium
+     - A step down restarts the level at 11, so the code steps toward more gain in every slot while
+       every slot fires. On the model a 200 ns fall leaves VO at 1.118 V or above and back in the
+       window within 1.705 us at every corner with the offset 9 mV below the corner's own (1.107 V and
+       2.755 us with the old pace). On transistors at ss the same step gives 1.124 V and 1.664 us
+       (make vbatfall, commit 5e80e28). L1's start-up still holds (span 0 to 2 codes from 4.4 to 6 us
+       at ss, 0.72 V, 50 uA). The late-slot case C2 now gives 4 codes at every corner on the model,
+       against 1 before, and the steady run at ss, 0.72 V, 50 uA holds a 3-code limit cycle on
+       transistors, so the search has one slot less of latency margin (design notes, Search toward
+       more gain after a fall of VBAT).
+     - model_vbatfall_droop, model_vbatfall_recovery, model_vbatfall_droop_offset and
+       model_vbatfall_recovery_offset at every corner (model, held to the load step's bars of 1.00 V
+       and 3 us); the pace check in ctrl_bench; loop_stability at every corner; the transistor run in
+       the design notes.
+   * - L15
+     - No row showed that the bottom plate's ground and VBAT switches wait for each other. The gap rows
+       measure at 0.4 V from the rail, and with either interlock taken away the two switches' gate
+       chains race to within about 40 ps on the passing side, so every gap row still passed. The
+       planted driver slip of the time failed driver_gap_share at ss only.
+     - medium
+     - The pumpcell bench carries two more slices whose first-off switch has its gate loaded with seven
+       times its own gate capacitance, so that only the interlock holds the other switch back, and
+       takes a switch as conducting from 0.1 uA times W/L with VBAT across it. driver_gap_interlock,
+       the lower of the two gaps, is 0.084 to 0.300 ns on the design and -0.030 to -0.227 ns with
+       either interlock taken away, at tt, ss and ff (pumpcell bench, commit 0fff9d3). The planted
+       driver slip now takes GRB in place of GCB at the VBAT switch's gate and is aimed at that row.
+       The share-sense slip stays as a second planted fault and is caught at ss only.
+     - driver_gap_interlock at every corner; the planted faults pumpdrv_bottom_interlock and
+       pumpdrv_share_sense.

@@ -217,10 +217,12 @@ The comparator is strobed with the clock. Its latched low decision (VO/2 below V
 cell within the same slot, and the controller then arms the next cell in the ring, which has shared in
 that slot. The code search keeps a firing level in 4 bits. A fire adds 3 and a skip takes 5, so the
 level holds still where five slots in eight fire, and it saturates at 0 and 15. When the level reaches
-14 the code steps down (more gain) and the level restarts at 8, so steps toward more gain come at most
-every second slot, because a new code reaches VO four to five slots after it is set. In every slot in
-which the level falls to 1 or below the code steps up (less gain). No step is asked toward an end that
-the code has reached. After RST_N the code is 31, the lowest gain, and the precharge switch holds VO at
+14 the code steps down (more gain) and the level restarts at 11, so the code steps toward more gain in
+every slot while every slot fires, as after a fall of VBAT, and one skip takes the level to 6, from which
+three fires are needed for the next step. In every slot in which the level falls to 1 or below the code
+steps up (less gain). No step is asked toward an end that the code has reached. The hold gate that
+clocks the code and the strobe's enable also opens while that enable is low, so an upset of it costs one
+strobe. After RST_N the code is 31, the lowest gain, and the precharge switch holds VO at
 VBAT.
 
 | Block | Contents |
