@@ -256,12 +256,14 @@ Share bench with GSB at VBAT
 Crossings
 ---------
 
-The blocks that stay schematic were run once, outside CI, at the crossings that the specification's
-ranges allow. Each run is ``signoff sim`` of one bench at one point, from the schematic with the
-estimated wire and bottom-plate loads, on commit f80af29 for the pumpcell bench and on d975de9 for the
-precharge and ctrl_path benches, whose cells have not changed since. The two corners with
-passives against the transistors are not in the locked limits, so they were given in a configuration
-that includes signoff/cahrex.toml and adds them.
+The shortest bench of each block was run once, outside CI, at the crossings that the specification's
+ranges allow. Each run is ``signoff sim`` of one bench at one point. The precharge bench was run on
+commit d975de9 from the schematic with the estimated wire and bottom-plate loads, and its cells have not
+changed since. The pumpcell and ctrl_path benches were run on commit 36a0c2e, once at each point, into
+build/signoff/cross_BENCH_POINT (ff072 for ff at 0.72 V). In the pumpcell runs the pump cell is the
+extracted layout and the driver is its schematic of 94 transistors. In the ctrl_path runs the kit's
+cells are simulated as transistors. The two corners with passives against the transistors are not in the
+locked limits, so they were given in a configuration that includes signoff/cahrex.toml and adds them.
 
 .. list-table::
    :header-rows: 1
@@ -324,52 +326,60 @@ locked corners, for comparison.
      - 0.203
    * - pumpcell_gain
      - at most 1%
-     - 0.034
-     - 0.240
-     - 0.567
-     - 0.375
-     - 0.078
-     - 0.364
+     - 0.215
+     - 0.470
+     - 0.153
+     - 0.146
+     - 0.321
+     - 0.129
    * - pumpcell_driver_charge
      - at most 2 pC
-     - 1.48
-     - 1.41
-     - 1.63
-     - 1.61
-     - 1.38
-     - 1.66
+     - 1.59
+     - 1.54
+     - 1.72
+     - 1.70
+     - 1.51
+     - 1.76
    * - pumpcell_reserve
      - at most 0.83
-     - 0.359
-     - 0.615
-     - 0.259
-     - 0.583
-     - 0.676
-     - 0.218
+     - 0.362
+     - 0.621
+     - 0.260
+     - 0.588
+     - 0.685
+     - 0.219
    * - driver_gap_stack_entry
      - at least 0 ns
-     - 0.181
-     - 0.224
-     - 0.142
-     - 0.151
-     - 0.221
-     - 0.143
+     - 0.190
+     - 0.236
+     - 0.149
+     - 0.160
+     - 0.235
+     - 0.150
    * - driver_gap_stack_exit
      - at least 0 ns
-     - 0.148
+     - 0.149
+     - 0.184
+     - 0.120
+     - 0.133
      - 0.183
-     - 0.118
-     - 0.130
-     - 0.179
-     - 0.122
+     - 0.121
    * - driver_gap_share
      - at least 0 ns
-     - 0.566
-     - 0.373
-     - 0.665
-     - 0.392
-     - 0.272
-     - 0.753
+     - 0.772
+     - 0.643
+     - 0.858
+     - 0.570
+     - 0.523
+     - 0.963
+   * - driver_gap_interlock
+     - at least 0 ns
+     - 0.191
+     - 0.300
+     - 0.084
+     - 0.099
+     - 0.297
+     - 0.087
    * - dff_reset
      - at least 1
      - 1
@@ -380,17 +390,18 @@ locked corners, for comparison.
      - 1
    * - logic_path_slot
      - at least 0 ns
-     - 39.0
-     - 22.6
-     - 44.3
-     - 41.3
-     - 24.2
-     - 44.1
+     - 45.38
+     - 39.55
+     - 47.30
+     - 46.17
+     - 39.87
+     - 47.25
 
-The smallest margins are at ss_bcs. With the bcs capacitors a fire at code 0 carries 16.9 pC against
-18.6 pC at ss, so the reserve rises from 0.615 to 0.676, and the share gap is the smallest of all points. The
-gain, reserve and charge figures of the pumpcell bench rest on the present capacitor values and hold
-only until the pump cell is drawn with 30 um units. The gaps and the logic path do not depend on them.
+The reserve and the share gap have their smallest margins at ss_bcs. With the bcs capacitors a fire at
+code 0 carries 16.8 pC against 18.6 pC at ss, so the reserve rises from 0.621 to 0.685, and the share
+gap is the smallest of all points. The interlock gap is smallest at the fast corners, 0.084 ns at ff and
+0.087 ns at ff_wcs. The logic path has its least slack at ss. Since the pump cell is extracted, the
+gain, reserve and charge figures are those of the drawn capacitors.
 
 Leakage below the printed unit
   At ss and ss_bcs the precharge bench printed a leakage of 0.00019 and 0.00008 uA, and signoff took
