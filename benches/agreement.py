@@ -7,7 +7,7 @@ from pathlib import Path
 import model_runs
 
 # the steady deck's own window
-WINDOW_US = (4.4, 6.0)
+WINDOW_US = (3.0, 4.6)
 SETTLED_US = (30.0, 130.0)
 SCALE = {"": 1.0, "m": 1.0e-3, "u": 1.0e-6, "n": 1.0e-9}
 
