@@ -8,6 +8,10 @@ import model_runs
 
 # the steady deck's own window
 WINDOW_US = (3.0, 4.6)
+# The model starts with VO at 0 V and precharges it to VBAT, while the deck starts it at 1.2 V, so the
+# model's code still moves at 3 us. Its window of the same length opens 1.4 us later, where it has settled.
+MODEL_DELAY_US = 1.4
+MODEL_WINDOW_US = (WINDOW_US[0] + MODEL_DELAY_US, WINDOW_US[1] + MODEL_DELAY_US)
 SETTLED_US = (30.0, 130.0)
 SCALE = {"": 1.0, "m": 1.0e-3, "u": 1.0e-6, "n": 1.0e-9}
 
@@ -73,7 +77,7 @@ def main():
 
     program = model_runs.compile_model(folder, values)
     slots = model_runs.run_model(program, folder, "model", vcell, iload, SETTLED_US[1] + 1.0)
-    model_window = model_runs.efficiency_pct(slots, *WINDOW_US)
+    model_window = model_runs.efficiency_pct(slots, *MODEL_WINDOW_US)
     model_settled = model_runs.efficiency_pct(slots, *SETTLED_US)
 
     transistors = finish_transistors(process, log, folder)
@@ -81,7 +85,7 @@ def main():
     print(f"transistor_vo_mean = {transistors['vo_mean']:.6f}")
     print(f"model_efficiency_pct = {model_window:.4f}")
     print(f"model_settled_efficiency_pct = {model_settled:.4f}")
-    print(f"model_vo_mean = {model_runs.mean_vo(slots, *WINDOW_US):.6f}")
+    print(f"model_vo_mean = {model_runs.mean_vo(slots, *MODEL_WINDOW_US):.6f}")
     print(f"efficiency_diff_pp = {model_runs.efficiency_difference(model_window, transistors['efficiency_pct']):.4f}")
 
 
