@@ -1055,3 +1055,170 @@ Solver tolerance with the controller's XSPICE devices
   run at ss, VBAT 0.72 V, gave 15,452 warnings with both options against 698 with reltol alone, and
   9,694 of the 15,452 carry 2 to 35 V on a 1.2 V rail, nearly all in the comparator's output latch and
   DEC driver. The sign-off runs therefore keep reltol 2e-4 alone.
+
+Where a whole-pump run spends its time
+  The steady deck was cut to 1.5 us and run once at tt, VBAT 0.78 V and 200 uA with the sign-off header
+  (scratch deck outside the repository, RTL of commit a7c1231, pump cell extracted, other blocks
+  schematic, reltol 2e-4). It took 174.5 CPU seconds. ngspice's counters give 12,629 accepted and 4,545
+  rejected time points (26% of the 17,174 tried) and 55,282 Newton iterations, 3.2 for each point tried
+  and 4.4 for each point accepted. Of the 165.8 s of the transient, loading the matrix (device
+  evaluation) took 143.3 s (86%), factoring 13.0 s (8%), the truncation check 3.3 s and solving 2.5 s.
+
+  After the first 0.2 us each 50 ns slot holds 464 accepted points. 54% of them fall in the 6 ns after
+  the clock rises, with peaks from 1 to 2 ns and from 4 to 5 ns after it, and 33% in the 5 ns from its
+  fall, with a peak from 1 to 3 ns after it. The other 31 ns of the slot hold 13%. The clock rise is
+  followed by the bridge events of the clock, the strobe and the ring's lines (0.6 to 1.0 ns after it),
+  which switch the drivers into share, charge and reset, then by the comparator's decision and the stack
+  entry that FIRE starts, and by the dec event at 7.2 ns. The fall stops the strobe, ends the stack and
+  resets the comparator. 84% of the points follow a clock or strobe event within 6 ns, 1% the dec event,
+  and 15% no bridge event. 155 of the 157 steps that were cut by 4 or more fall within 2 ns of a clock
+  edge, at the clock source's breakpoints. Of the 600 transistors, the four pumpdrv instances hold 408
+  (68%), the kit's 19 output buffers 76, the four pump cells 60, the comparator 49 and the precharge
+  switch 7.
+
+Runs repeated under two names
+  signoff starts one run for each bench, corner and set of ``at`` values that a row names, and does not
+  merge two sets that give the same deck. function_low and function_high run the steady deck at the
+  corner's own VBAT and 200 uA, so at ss (0.72 V) and at ff (0.86 V) the run is the same simulation as
+  the vo_mean run at that VBAT and load. The two run folders of ``signoff sim signoff/cahrex.toml steady
+  --corner ss`` (ss_iload_200u and ss_iload_200u_vdd_0.72) hold the same deck and the same cells, byte
+  for byte. The agreement bench runs the steady deck at 0.78 V and 200 uA at every corner, which at tt
+  is the function run again. Three of the 31 runs of the steady deck therefore repeat another. The rows
+  that ask for them are in the locked limits, so the project cannot merge them.
+
+Settling before the steady window
+  The steady bench started with VO precharged to VBAT and measured from 4.4 to 6 us, so 4.4 of its 6 us
+  went to the start. Two things set that time: the search's pace toward more gain from code 31 after
+  reset, and the rise of VO from VBAT, which makes every slot fire and drives the code past its settled
+  value at 50 uA. The pace is the controller's. The start is the bench's: the cell source now starts at
+  1.2 V, so VO sits at 1.2 V when the precharge switch opens two clock edges after release (release at 1
+  ns, PRE_N high at 55 ns), and falls to the row's VBAT from 60 to 70 ns, before the first cell is
+  armed. The controller still starts from reset at code 31. Cell 0, which shares from 55 ns, keeps the
+  1.2 V of the start, so its first stack lifts its top plate to 1.377 V at ss, 0.72 V, 200 uA and 1.373
+  V at ff, 0.86 V, 200 uA, against 1.26 to 1.30 V in the later stacks (0.5 us runs of the new deck,
+  scratch copies). That is within the kit's 1.6 V, and the steady bench has no device-limit row. The
+  VBAT ramp bench keeps its start from 0.72 V, because its top-plate and device-limit rows cover the
+  whole run.
+
+  Both were run on transistors with scratch copies of the new deck that print the figures of every 1.6
+  us window from 1.0 to 4.4 us and the code and decision of every slot (sign-off header, pump cell
+  extracted, other blocks schematic, reltol 2e-4, one run each). With the search of commit a7c1231
+  (steps toward more gain at most every second slot) the code needs 62 slots to reach 0 at 0.72 V and
+  200 uA (3.25 us at ss), so no window could open before 3.4 us. At ss, 0.72 V and 50 uA it fell to 13
+  and was back at 17 by 3.0 us, and at ff, 0.72 V and 50 uA it fell to 14 and held 15 to 17 from 3.0 us.
+  At ff, 0.86 V and 200 uA the code held 31 from the start. A window from 3.6 us would have cut the run
+  to 5.2 us.
+
+  With the search of commit cddd826 (Search pace: a step toward more gain in every slot while every slot
+  fires), merged at a038908 with the 73.0 kohm stand-in, the code reads, every 0.2 us:
+
+  ====================== ==========================================================================
+  Point                  Code at 0.2, 0.4, ... 5.0 us
+  ====================== ==========================================================================
+  ss, 0.72 V, 200 uA     31 27 23 19 15 11 7 3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+  ss, 0.72 V, 50 uA      31 31 31 28 24 20 16 12 9 9 12 14 16 17 16 16 16 16 17 19 18 17 16 16 16
+  ff, 0.72 V, 50 uA      31 31 31 29 25 21 17 13 10 10 12 15 16 15 15 15 16 15 15 16 16 15 15 16 15
+  tt, 0.72 V, 50 uA      31 31 31 30 26 22 18 14 10 11 13 15 17 16 16 16 18 19 19 18 17 17 17 17 17
+  tt, 0.66 V, 200 uA     31 27 23 19 15 11 7 3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+  tt, 0.78 V, 200 uA     31 31 29 25 21 17 15 15 14 14 14 14 14 14 14 14 14 14 14 14 14 14 14 - -
+  ====================== ==========================================================================
+
+  At 0.72 V and 200 uA the code reaches 0 at 1.75 us and VO is inside its ripple from 2.2 us. At 50 uA
+  the code falls to 9 (10 at tt and ff) and is back by 2.7 us (2.6 us at tt, 2.4 us at ff), and from
+  there its span over any 33 slots is 3 codes at ss and tt (16 to 19) and 1 at ff. The 16 to 19 is a
+  wander of the settled search, not the end of the start: at ss it comes at 3.8 to 4.2 us. The
+  loop_stability figure therefore reads 3 codes in the new window, against 2 in the results table of
+  commit 766ae4c. The bench now measures from 3.0 to 4.6 us. The figures of each window start show where
+  it settles:
+
+  ====================== ================================ ================================ ================================
+  Point                  From 2.2 us                      From 3.0 us (the new window)     From 3.4 us
+  ====================== ================================ ================================ ================================
+  ss, 0.72 V, 200 uA     1.20002 V, 17.66 mV, 63.86%, 0   1.19981 V, 17.64 mV, 63.75%, 0   1.20006 V, 17.66 mV, 63.74%, 0
+  ss, 0.72 V, 50 uA      1.20058 V, 11.23 mV, 20.99%, 5   1.20012 V, 7.69 mV, 19.17%, 3    1.20007 V, 7.56 mV, 19.59%, 3
+  ff, 0.72 V, 50 uA      1.19993 V, 11.78 mV, 21.66%, 4   1.19986 V, 11.77 mV, 20.95%, 1   1.19985 V, 11.78 mV, 20.36%, 1
+  tt, 0.72 V, 50 uA      1.20042 V, 11.68 mV, 20.83%, 6   1.20027 V, 8.33 mV, 20.43%, 3    1.20015 V, 7.70 mV, 19.57%, 2
+  tt, 0.66 V, 200 uA     1.14173 V, 37.35 mV, 56.26%, 0   1.15079 V, 16.68 mV, 60.05%, 0   1.15263 V, 12.43 mV, 60.91%, 0
+  ====================== ================================ ================================ ================================
+
+  Each cell gives mean VO, ripple, efficiency and code span. The efficiency of a settled window moves by
+  up to 1.5 pp with the window's start, because one fire more or less in its 32 slots shifts the energy
+  drawn. At 0.66 V (the stretch row) VO never reaches the set point and creeps up with the code at 0,
+  from 1.1432 V at 3.0 us to 1.1534 V at 5.0 us, so its mean depends on the window in the old bench as
+  in the new. The new window gives 1.15079 V there, against 1.1503 V of the clean-clone run of commit
+  766ae4c.
+
+  On commit 0180b55 and its parent a038908, both decks at tt, 0.78 V and 200 uA were started together
+  (scratch decks with the sign-off header). The new deck took 452.5 CPU seconds against 565.2, a ratio
+  of 0.80, with 37,202 accepted points against 47,263. The ratio is above the 0.77 of the run lengths,
+  because the start, in which more slots fire, costs more for each microsecond than the settled part.
+  The figures moved within the spread of a settled window: mean VO 1.20105 against 1.20127 V, ripple
+  21.01 against 20.27 mV, efficiency 45.00 against 45.11%, code span 0 against 1, firing fraction 0.625
+  and code 14 in both. The parent's start from VBAT drove the code to 4 at 1.6 us and it climbed back to
+  15 by 2.9 us and stepped to 14 at 4.4 us, inside the old window. The new deck holds 14 from 1.7 us.
+  Mean VO at the hardest points is 1.1998 to 1.2003 V, below the 1.201 V low end of the results table of
+  commit 766ae4c. The same start with the search of commit a7c1231 and the old window (4.4 to 6 us) gave
+  1.2003 V at ss, 0.72 V and 200 uA, so the start, and not the window, moves it. With VO rising from
+  VBAT, the divider's speed-up capacitors and its 1.3 Mohm resistors (about 1.2 us) still carry part of
+  the rise into the old window, and the new start leaves the divider at rest at 1.2 V. This explanation
+  has not been checked by a run of its own.
+
+  The agreement bench runs the same deck, so its transistor figures take the new window. The model
+  starts with VO at 0 V and precharges it to VBAT, and on the model at tt, 0.78 V and 200 uA (agreement
+  bench on commit 0180b55, ``signoff sim`` at tt) its code still spans 2 codes from 3.0 to 4.6 us, where
+  it gives 43.30% against 46.01% from 4.4 to 6 us and 45.91% from 30 to 130 us. The row then read 1.70
+  pp against the transistors' 45.00%. A scratch run of the model that started the cell at 1.2 V, as the
+  deck does, still spanned 2 codes there (44.86%), because the model's VO only reached 1.05 V by the
+  second clock edge. The model's window therefore opens 1.4 us after the deck's, from 4.4 to 6 us as
+  before, with the same length, and the row reads 1.01 pp at tt (commit e2c8354, from the same run's
+  slots).
+
+Start of the VBAT ramp bench
+  The ramp bench was also run with its windows moved 1 us earlier (0.72 V from 3.6 to 5 us, ramp from 5
+  to 7 us, 0.86 V from 9.5 to 11 us, 11 us in all), with its start from 0.72 V kept and the search of
+  commit cddd826 (``signoff sim`` at ss and ff with the bench so edited and not committed, pump cell
+  extracted, other blocks schematic). Both windows held a code span of 0, and after the ramp the code
+  read 31 from 8.5 us at ss and from 9.0 us at ff. At ff the ripples were 23.03 and 23.59 mV (change
+  0.56 mV), the top plates and wells peaked at 1.3376 V and no terminal pair passed 1.6 V at the
+  accepted points (highest 1.5434 V), in 1057 CPU seconds. At ss the 0.86 V ripple was 15.02 mV, but the
+  0.72 V window read 19.09 mV with its peak at 3.78 us, 1.4 mV above the 17.7 mV of the steady runs at
+  that point, and the ripple change rose to 4.07 mV against 3.36 mV in the clean-clone run of commit
+  766ae4c (top plate 1.3414 V, highest pair 1.5278 V, 1233 CPU seconds). That window was not shown to be
+  settled, so the bench keeps its 12 us and its windows. The steady bench's start from 1.2 V would
+  settle it sooner, but its first stack would enter the ramp's top-plate and device-limit rows.
+
+Cost of the whole-pump benches
+  The figure is the sign-off run's CPU time over that of the steady deck of commit a7c1231 at tt, 0.78 V
+  and 200 uA run alone in the same hour (616 CPU seconds at 04:34 on the day of these runs). The
+  clean-clone CI run of commit 766ae4c took about 55 such decks, and almost all of it is the 272 us of
+  whole-pump transient. The CPU seconds for one run of each whole-pump bench, from the runs of this
+  section (pump cell extracted, other blocks schematic):
+
+  ========== ==== ==================== ===================== ==================================
+  Bench      Runs Before               After                 Run
+  ========== ==== ==================== ===================== ==================================
+  steady     28   565.2 (6 us)         452.5 (4.6 us)        tt, 0.78 V, 200 uA, side by side
+  agreement  3    as steady            as steady             the steady deck at 0.78 V, 200 uA
+  vbatstep   3    12 us, unchanged     12 us, unchanged      1057 (ff) and 1233 (ss) at 11 us
+  startup    3    7 us, unchanged      7 us, unchanged       not run
+  loadstep   3    7 us, unchanged      7 us, unchanged       not run
+  noload     1    8 us, unchanged      8 us, unchanged       not run
+  ========== ==== ==================== ===================== ==================================
+
+  The 31 runs of the steady deck are 186 of the 272 us. Taken in proportion to the simulated time, as
+  the CI figure of 144 CPU seconds per microsecond is, the ratio of 0.80 on those runs gives 55 x (0.684
+  x 0.80 + 0.316) = 47.5 decks, about 76 minutes in the fastest hour and 251 minutes in an hour 3.3
+  times slower. That is far above the aim of 19 decks.
+
+  The floor lies in the windows that the locked rows measure. Their windows alone, with no settling, are
+  99.8 us: 31 windows of 1.6 us on the steady deck, three VBAT ramps of 1.4, 2 and 1.5 us, three
+  start-ups of 7 us (the settling time is the figure), three load steps of 3.5 us and 4 us with no load.
+  At the present cost for each simulated microsecond that is 55 x 99.8 / 272 = 20 decks, before any
+  settling from reset, which takes at least the 31 slots (1.55 us) from code 31 to 0 at the new pace.
+  The aim therefore needs fewer time points for each microsecond of the pump, and not only shorter runs.
+  Three attempts have been recorded: xtrtol 3 with KLU (a quarter of the CPU, but three runs stopped
+  with "timestep too small" and the no-load power moved by 7 uW, entry Solver tolerance with the
+  controller's XSPICE devices), bridge edges of 1 ns (no fewer time points, same entry), and the steady
+  bench's start from 1.2 V with the search's faster pace (0.80 of the steady deck, this section). The
+  cause of the three timestep stops and of the no-load shift with xtrtol 3 has not been looked for
+  again, so the sign-off runs keep reltol 2e-4 alone.
