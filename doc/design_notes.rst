@@ -1118,6 +1118,7 @@ Settling before the steady window
   ss, 0.72 V, 200 uA     31 27 23 19 15 11 7 3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
   ss, 0.72 V, 50 uA      31 31 31 28 24 20 16 12 9 9 12 14 16 17 16 16 16 16 17 19 18 17 16 16 16
   ff, 0.72 V, 50 uA      31 31 31 29 25 21 17 13 10 10 12 15 16 15 15 15 16 15 15 16 16 15 15 16 15
+  ff, 0.86 V, 200 uA     31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 31 - -
   tt, 0.72 V, 50 uA      31 31 31 30 26 22 18 14 10 11 13 15 17 16 16 16 18 19 19 18 17 17 17 17 17
   tt, 0.66 V, 200 uA     31 27 23 19 15 11 7 3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
   tt, 0.78 V, 200 uA     31 31 29 25 21 17 15 15 14 14 14 14 14 14 14 14 14 14 14 14 14 14 14 - -
@@ -1125,11 +1126,11 @@ Settling before the steady window
 
   At 0.72 V and 200 uA the code reaches 0 at 1.75 us and VO is inside its ripple from 2.2 us. At 50 uA
   the code falls to 9 (10 at tt and ff) and is back by 2.7 us (2.6 us at tt, 2.4 us at ff), and from
-  there its span over any 33 slots is 3 codes at ss and tt (16 to 19) and 1 at ff. The 16 to 19 is a
-  wander of the settled search, not the end of the start: at ss it comes at 3.8 to 4.2 us. The
-  loop_stability figure therefore reads 3 codes in the new window, against 2 in the results table of
-  commit 766ae4c. The bench now measures from 3.0 to 4.6 us. The figures of each window start show where
-  it settles:
+  there its span over any 33 slots is 3 codes at ss and tt (16 to 19) and 1 at ff. At ff, 0.86 V and 200
+  uA the code holds 31 from reset. The 16 to 19 is a wander of the settled search, not the end of the
+  start: at ss it comes at 3.8 to 4.2 us. The loop_stability figure therefore reads 3 codes in the new
+  window, against 2 in the results table of commit 766ae4c. The bench now measures from 3.0 to 4.6 us.
+  The figures of each window start show where it settles:
 
   ====================== ================================ ================================ ================================
   Point                  From 2.2 us                      From 3.0 us (the new window)     From 3.4 us
@@ -1137,6 +1138,7 @@ Settling before the steady window
   ss, 0.72 V, 200 uA     1.20002 V, 17.66 mV, 63.86%, 0   1.19981 V, 17.64 mV, 63.75%, 0   1.20006 V, 17.66 mV, 63.74%, 0
   ss, 0.72 V, 50 uA      1.20058 V, 11.23 mV, 20.99%, 5   1.20012 V, 7.69 mV, 19.17%, 3    1.20007 V, 7.56 mV, 19.59%, 3
   ff, 0.72 V, 50 uA      1.19993 V, 11.78 mV, 21.66%, 4   1.19986 V, 11.77 mV, 20.95%, 1   1.19985 V, 11.78 mV, 20.36%, 1
+  ff, 0.86 V, 200 uA     1.20195 V, 23.57 mV, 35.17%, 0   1.20175 V, 23.51 mV, 35.79%, 0   (run to 4.6 us)
   tt, 0.72 V, 50 uA      1.20042 V, 11.68 mV, 20.83%, 6   1.20027 V, 8.33 mV, 20.43%, 3    1.20015 V, 7.70 mV, 19.57%, 2
   tt, 0.66 V, 200 uA     1.14173 V, 37.35 mV, 56.26%, 0   1.15079 V, 16.68 mV, 60.05%, 0   1.15263 V, 12.43 mV, 60.91%, 0
   ====================== ================================ ================================ ================================
@@ -1156,12 +1158,12 @@ Settling before the steady window
   21.01 against 20.27 mV, efficiency 45.00 against 45.11%, code span 0 against 1, firing fraction 0.625
   and code 14 in both. The parent's start from VBAT drove the code to 4 at 1.6 us and it climbed back to
   15 by 2.9 us and stepped to 14 at 4.4 us, inside the old window. The new deck holds 14 from 1.7 us.
-  Mean VO at the hardest points is 1.1998 to 1.2003 V, below the 1.201 V low end of the results table of
-  commit 766ae4c. The same start with the search of commit a7c1231 and the old window (4.4 to 6 us) gave
-  1.2003 V at ss, 0.72 V and 200 uA, so the start, and not the window, moves it. With VO rising from
-  VBAT, the divider's speed-up capacitors and its 1.3 Mohm resistors (about 1.2 us) still carry part of
-  the rise into the old window, and the new start leaves the divider at rest at 1.2 V. This explanation
-  has not been checked by a run of its own.
+  Mean VO at the hardest points is 1.1998 to 1.2018 V, and the low end is below the 1.201 V of
+  the results table of commit 766ae4c. The same start with the search of commit a7c1231 and the old
+  window (4.4 to 6 us) gave 1.2003 V at ss, 0.72 V and 200 uA, so the start, and not the window, moves
+  it. With VO rising from VBAT, the divider's speed-up capacitors and its 1.3 Mohm resistors (about 1.2
+  us) still carry part of the rise into the old window, and the new start leaves the divider at rest at
+  1.2 V. This explanation has not been checked by a run of its own.
 
   The agreement bench runs the same deck, so its transistor figures take the new window. The model
   starts with VO at 0 V and precharges it to VBAT, and on the model at tt, 0.78 V and 200 uA (agreement
