@@ -1172,8 +1172,10 @@ Settling before the steady window
   pp against the transistors' 45.00%. A scratch run of the model that started the cell at 1.2 V, as the
   deck does, still spanned 2 codes there (44.86%), because the model's VO only reached 1.05 V by the
   second clock edge. The model's window therefore opens 1.4 us after the deck's, from 4.4 to 6 us as
-  before, with the same length, and the row reads 1.01 pp at tt (commit e2c8354, from the same run's
-  slots).
+  before, with the same length (commit e2c8354). From the same run's slots the row reads 1.01 pp at tt.
+  At ss (``signoff sim`` on commit e2c8354) the transistors give 45.06% and the model 44.21% from 4.4 to
+  6 us, 0.86 pp, where the deck's own window would have given the model 43.37% with a span of 3 codes,
+  1.70 pp.
 
 Start of the VBAT ramp bench
   The ramp bench was also run with its windows moved 1 us earlier (0.72 V from 3.6 to 5 us, ramp from 5
