@@ -1165,6 +1165,16 @@ Settling before the steady window
   us) still carry part of the rise into the old window, and the new start leaves the divider at rest at
   1.2 V. This explanation has not been checked by a run of its own.
 
+  The deck itself (commit e2c8354, scratch copies with the sign-off header) gives at tt, 0.72 V and 200
+  uA a mean VO of 1.20095 V, a ripple of 20.92 mV, an efficiency of 65.47% with 19 fires in the window's
+  32 slots (firing fraction 0.594) and the code at 0, in 468 CPU seconds, and at ff, 0.72 V and 200 uA
+  1.20157 V, 23.04 mV, 62.98% with 21 fires (0.656) and the code at 0, in 423 CPU seconds. The code
+  reads 0 from 1.8 us at both. The 65.47% at tt is above the 65% of the stretch row and 2.7 pp above the
+  62.8% of the clean-clone run of commit 766ae4c, but the settled runs above give 22 fires in 32 slots
+  at this point. With fewer fires the window draws part of its load's energy from the output
+  capacitance, and a 1.6 us window moves its efficiency by about 1.5 pp in this way, so the stretch row
+  is not shown to be met by this run.
+
   The agreement bench runs the same deck, so its transistor figures take the new window. The model
   starts with VO at 0 V and precharges it to VBAT, and on the model at tt, 0.78 V and 200 uA (agreement
   bench on commit 0180b55, ``signoff sim`` at tt) its code still spans 2 codes from 3.0 to 4.6 us, where
