@@ -1158,12 +1158,12 @@ Settling before the steady window
   21.01 against 20.27 mV, efficiency 45.00 against 45.11%, code span 0 against 1, firing fraction 0.625
   and code 14 in both. The parent's start from VBAT drove the code to 4 at 1.6 us and it climbed back to
   15 by 2.9 us and stepped to 14 at 4.4 us, inside the old window. The new deck holds 14 from 1.7 us.
-  Mean VO at the hardest points is 1.1998 to 1.2018 V, and the low end is below the 1.201 V of
-  the results table of commit 766ae4c. The same start with the search of commit a7c1231 and the old
-  window (4.4 to 6 us) gave 1.2003 V at ss, 0.72 V and 200 uA, so the start, and not the window, moves
-  it. With VO rising from VBAT, the divider's speed-up capacitors and its 1.3 Mohm resistors (about 1.2
-  us) still carry part of the rise into the old window, and the new start leaves the divider at rest at
-  1.2 V. This explanation has not been checked by a run of its own.
+  Mean VO at the hardest points is 1.1998 to 1.2018 V, and the low end is below the 1.201 V of the
+  results table of commit 766ae4c. The same start with the search of commit a7c1231 and the old window
+  (4.4 to 6 us) gave 1.2003 V at ss, 0.72 V and 200 uA, so the start, and not the window, moves it. With
+  VO rising from VBAT, the divider's speed-up capacitors and its 1.3 Mohm resistors (about 1.2 us) still
+  carry part of the rise into the old window, and the new start leaves the divider at rest at 1.2 V.
+  This explanation has not been checked by a run of its own.
 
   The deck itself (commit e2c8354, scratch copies with the sign-off header) gives at tt, 0.72 V and 200
   uA a mean VO of 1.20095 V, a ripple of 20.92 mV, an efficiency of 65.47% with 19 fires in the window's
