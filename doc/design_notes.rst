@@ -1388,3 +1388,27 @@ Cost of the whole-pump benches
   bench's start from 1.2 V with the search's faster pace (0.80 of the steady deck, this section). The
   cause of the three timestep stops and of the no-load shift with xtrtol 3 has not been looked for
   again, so the sign-off runs keep reltol 2e-4 alone.
+
+Clock source, integration method and xtrtol 2
+  155 of the 157 large step cuts sit at the clock source's breakpoints, so the pulse source was replaced
+  by a behavioural source of the same 20 MHz clock with tanh edges of about 0.4 ns, which sets no
+  breakpoint. Five decks of the steady bench cut to 1.5 us (tt, 0.78 V, 200 uA, VO precharged to VBAT,
+  commit 0db5ed6 with the faster search and the 94-transistor driver, scratch configuration around
+  signoff/cahrex.toml) were started together:
+
+  ============================== =========== =============== ============== =============
+  Deck                           CPU seconds Accepted points VO at 1.5 us   Input power
+  ============================== =========== =============== ============== =============
+  as signed off                  162.1       12,611          1.159139 V     993.3 uW
+  clock without breakpoints      172.4       12,880          1.159133 V     988.2 uW
+  xtrtol 2                       136.8       10,012          1.158919 V     991.2 uW
+  gear integration               205.6       17,219          1.159051 V     987.2 uW
+  clock without breakpoints and  145.0       10,077          1.159165 V     993.6 uW
+  xtrtol 2
+  ============================== =========== =============== ============== =============
+
+  The points after a clock edge follow the drivers' and the comparator's edges and not the source's
+  breakpoints, so the smooth clock saves nothing, and gear integration costs a quarter more. xtrtol 2
+  saves 16% of the CPU and moves VO by 0.2 mV in this deck. It is not taken, because xtrtol 3 stopped
+  three runs with "timestep too small" in a clean-clone CI run and the cause of those stops has not been
+  found, and a stop fails the sign-off run. It stays the next lever, after a search for those stops.

@@ -188,6 +188,7 @@ Other targets:
 | `make layout drc lvs` | builds the pump cell in Magic, checks DRC in Magic and in the kit's KLayout decks (one thread), and LVS in netgen |
 | `make plot` | writes doc/pumpcell_layout.png from the built GDS |
 | `make mismatch` | the steady bench at tt, 0.72 V, 200 uA with 30 fixed-seed mismatch samples (not part of CI) |
+| `make vbatfall CORNER=ss` | the whole pump at one corner while VBAT steps down from 0.86 to 0.72 V in 200 ns at 200 uA (not part of CI) |
 | `make logic` | the controller's self-checking bench around the model and its reset test in Icarus, then the stock OpenROAD flow, which prints the routing violations, the slack at the slow and fast corners and the power at the typical corner |
 | `make model-sweep` | the model at tt, ss and ff with each corner's block runs: the 2 ms VBAT ramp at 200 uA, efficiency against load at 0.72 and 0.86 V, and the first 20 us after reset, written to build/model-sweep/CORNER/ (not part of CI) |
 | `make datasheet RUN="..." MODEL_RUN="..."` | writes doc/datasheet.rst and its plots (doc/datasheet_*.png) from the last sign-off run (build/signoff/cahrex/spec, with the start-up waveforms) and the model sweep (build/model-sweep); RUN and MODEL_RUN name the runs that made them, and it stops, writing nothing, when an input is missing or garbled |
@@ -228,7 +229,7 @@ VBAT.
 | Block | Contents |
 |---|---|
 | pumpcell | CFLY of 74 MIM units (100.3 pF), array of 31 units (bits of 1, 2, 4, 8 and 16 units), every unit 30 um square (1.355 pF), six main switches, five selects, bus reset, well selectors for the two top-plate PMOS switches; drawn in Magic, 645.8 um by 324.4 um |
-| pumpdrv | input inverters, state decode, break-before-make gating, tapered drivers from VO and from the two wells, 25 fF MIM on two inner nodes that were kicked below ground, estimated wire loads |
+| pumpdrv | input inverters, state decode, break-before-make gating with interlocks on both bottom-plate switches and a replica sense of the top-plate charge switch, one AOI gate for each select, tapered drivers from VO and from the two wells, 25 fF MIM on two inner nodes that were kicked below ground, estimated wire loads; 94 transistors |
 | comparator | dynamic preamplifier with a current-limiting tail, a 2 um by 4 um input pair and cascodes to its outputs, StrongARM latch, SR latch, FIRE gate held back 2 ns after the strobe |
 | divider | two 1.3 Mohm rhigh resistors with MIM speed-up capacitors |
 | precharge | 240 um PMOS from VBAT to VO, well and gate off-level on VO, pull-down drive from VBAT |
@@ -247,18 +248,21 @@ it simulates it. The other analog blocks are simulated as transistors with estim
 load would join ground to itself. The controller's RTL runs in ngspice through d_cosim with Verilator,
 behind XSPICE bridges with 100 ps edges, and each of its outputs passes through the kit's sg13g2_buf_1
 supplied from VO, so levels and edges follow VO during start-up. The controller's supply current is
-not simulated from its gates: a 74.4 kohm resistor from VO to ground draws the 19.36 uW that the flow
+not simulated from its gates: a 73.0 kohm resistor from VO to ground draws the 19.73 uW that the flow
 reports for the routed controller at the typical corner (activity of an Icarus run of the routed
-netlist in which five of every eight slots fire), and the noload bench sets it to 117.7 kohm for the
-12.23 uW of the flow's no-load activity (one fire in eight, code at 31). The runs use reltol 2e-4. The kit's check of the sg13_lv terminal-pair
+netlist in which five of every eight slots fire), and the noload bench sets it to 122.9 kohm for the
+11.72 uW of the flow's no-load activity (one fire in eight, code at 31). The runs use reltol 2e-4. The kit's check of the sg13_lv terminal-pair
 limits (1.6 V) is switched on in every run (spice/device_limits.lib sets SWSOA after the model
 libraries). The kit's card prints a warning at every evaluation of a device, trial solutions of the
 solver included, so the start-up and VBAT ramp benches print the count of those lines (soa_warnings)
 and their rows hold the terminal-pair voltages of every transistor at the accepted time points, from
 the saved node voltages (soa_overs, benches/soa_accepted.py), to 0. The load is 400 pF of MIM and a
 resistor of 1.2 V over the load current. The benches feed VBAT through 10 ohm and CLK, RST_N and VREF
-through 1 kohm. The steady bench starts with VO precharged to VBAT and the code from reset, runs 6 us
-and measures from 4.4 us. The VBAT ramp bench runs 12 us and measures its 0.86 V ripple from 10.5 us.
+through 1 kohm. The steady and load-step benches start their cell source at 1.2 V, so that VO is at
+1.2 V when the precharge switch opens, and lower it to the row's VBAT at 60 to 70 ns, while the code
+starts from reset at 31. The steady bench runs 4.6 us and measures from 3.0 us, and the load step
+comes at 3.5 us. The start-up, VBAT ramp and no-load benches start from VBAT. The VBAT ramp bench runs
+12 us and measures its 0.86 V ripple from 10.5 us.
 
 ## Files
 
