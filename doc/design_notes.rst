@@ -1412,3 +1412,11 @@ Clock source, integration method and xtrtol 2
   saves 16% of the CPU and moves VO by 0.2 mV in this deck. It is not taken, because xtrtol 3 stopped
   three runs with "timestep too small" in a clean-clone CI run and the cause of those stops has not been
   found, and a stop fails the sign-off run. It stays the next lever, after a search for those stops.
+
+Closing clean-clone run
+  The clean-clone run of `.ci/run` on commit c52b3f1 (faster search, 94-transistor driver, steady and
+  load-step benches from VO at 1.2 V) took 3410 s of wall time and 25,359 CPU seconds on 8 cores, with
+  the spec check of signoff/cahrex.toml at 3149 s. The steady deck of commit a7c1231 at tt, 0.78 V and
+  200 uA, run alone from a clean clone just before it, took 658 CPU seconds, so the run cost 38.5 decks
+  against about 55 for commit 766ae4c. Its 229 us of whole-pump transient cost 111 CPU seconds for each
+  microsecond, every other bench included.

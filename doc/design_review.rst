@@ -373,3 +373,16 @@ covers them:
        The share-sense slip stays as a second planted fault and is caught at ss only.
      - driver_gap_interlock at every corner; the planted faults pumpdrv_bottom_interlock and
        pumpdrv_share_sense.
+   * - L12 again
+     - A clean clone of commit a7c1231 was stopped after 65 minutes in an hour 2.3 to 3.3 times slower
+       than the fastest seen, because it would not end within the 120 minutes that CI may take. The
+       run cost about 55 steady decks of that commit (tt, 0.78 V, 200 uA).
+     - serious
+     - The steady and load-step benches start with VO at 1.2 V and, with the faster search, the steady
+       bench measures from 3.0 us, and the pump driver lost 8 of its 102 transistors. The clean-clone run
+       of commit c52b3f1 took 57 minutes and 423 CPU minutes, 38.5 decks against the 658 CPU seconds of
+       the deck run alone in the same hour, against the aim of 19, and about 187 minutes in an hour 3.3
+       times slower. The locked rows' windows alone come to about 20 decks at the present cost for each
+       simulated microsecond, so the aim needs fewer time points for each microsecond or a change of the
+       verification plan. ci-time stays in the pending list.
+     - CI wall time, CPU minutes and decks in the README.

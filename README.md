@@ -31,64 +31,72 @@ skips the armed cell in every slot.
 
 ## Results
 
-The figures are from the closing clean-clone run of `.ci/run` on commit 766ae4c (2026-12-24, empty
-HOME, 8 cores), with the solver at reltol 2e-4 and the controller's stand-in on VO at 74.4 kohm for the
-19.36 uW that the flow reports (117.7 kohm for the 12.23 uW of its no-load activity in the noload
-bench). signoff/cahrex.toml ended SIGNOFF PASS: all 65 spec items passed and all three planted faults
-were caught. signoff/pumpcell.toml ended SIGNOFF PASS with its layout fault caught. The stretch row
-efficiency_stretch is missed and printed, and signoff/pending lists only the project's own items.
-Apart from the device-limit rows, the figures of the table below agree to the digits given with
-those of the clean-clone run of commit ea9f7f1, except the low end of vo_mean mismatch, 1.194 V in
-this run against 1.195 V recorded from that one. Between the two commits, what is simulated changed only in the benches' saved vectors
-and the device-limit check; the other commits hold docs and two refactors, of the controller's RTL and
-of the flow report's parser, whose controller bench and flow figures were checked to be unchanged. The
-pump cell is extracted in all four slices (Magic, capacitance only, fingers
-merged) and every other block is the schematic, so each whole-pump figure is labelled extracted. Each
-row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V 70 C) and the
-point where it occurs.
+The figures are from the closing clean-clone run of `.ci/run` on commit c52b3f1 (2026-12-25, empty
+HOME, 8 cores), with the solver at reltol 2e-4 and the controller's stand-in on VO at 73.0 kohm for the
+19.73 uW that the flow reports (122.9 kohm for the 11.72 uW of its no-load activity in the noload
+bench). signoff/cahrex.toml ended SIGNOFF PASS: all 70 spec items passed and all four planted faults
+were caught. signoff/pumpcell.toml ended SIGNOFF PASS with its layout fault caught. signoff/pending
+lists only the project's own items. The pump cell is extracted in all four slices (Magic, capacitance
+only, fingers merged) and every other block is the schematic, so each whole-pump figure is labelled
+extracted. Each row gives the worst figure over the corners (tt 0.78 V 27 C, ss 0.72 V 0 C, ff 0.86 V
+70 C) and the point where it occurs.
+
+Against the run of commit 766ae4c the design has the strobe-upset fix and the faster search toward more
+gain in the controller, and 94 in place of 102 transistors in each pump driver, and the steady and
+load-step benches start from VO at 1.2 V. Start-up now settles by 3.41 us (4.02 before), the no-load
+input power fell from 63.4 to 54.5 uW, and the code span at ss, 0.72 V, 50 uA rose from 2 to 4 codes,
+which meets loop_stability with no code to spare (design notes, Search toward more gain after a fall of
+VBAT). The efficiency of a 1.6 us window moves by up to 1.5 pp with the window's start, because one fire
+more or less in its 32 slots shifts the energy drawn, so efficiency_stretch, printed met at 65.1%, is not
+counted as met (design notes, Settling before the steady window).
 
 | Row | Limit | Worst | View | Where | Status |
 |---|---|---|---|---|---|
-| startup_settle | at most 10 us | 4.02 us | extracted | ss | met |
-| startup_peak | at most 1.30 V | 1.216 V | extracted | tt | met |
-| startup_release_level | at least 0.71 V | 0.7147 V | extracted | ss | met |
-| vo_mean at the four points | 1.15 to 1.25 V | 1.201 to 1.207 V | extracted | every corner | met |
-| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.194 to 1.213 V | extracted | tt | met |
-| ripple_vbat_low | at most 40 mV | 23.0 mV | extracted | ff | met |
-| ripple_vbat_high | at most 40 mV | 23.5 mV | extracted | ff | met |
-| ripple_change | at most 15 mV | 3.36 mV | extracted | ss | met |
-| efficiency | at least 50% | 62.8% | extracted | tt | met |
-| efficiency_stretch | at least 65% | 62.8% | extracted | tt | missed (stretch, printed) |
-| loop_stability | at most 4 codes | 2 codes | extracted | 0.72 V, 50 uA | met |
+| startup_settle | at most 10 us | 3.41 us | extracted | ss | met |
+| startup_peak | at most 1.30 V | 1.218 V | extracted | tt | met |
+| startup_release_level | at least 0.71 V | 0.7146 V | extracted | ss | met |
+| vo_mean at the four points | 1.15 to 1.25 V | 1.1998 to 1.2068 V | extracted | ss, ff | met |
+| vo_mean mismatch (3 samples at tt) | 1.15 to 1.25 V | 1.1947 to 1.2122 V | extracted | tt | met |
+| ripple_vbat_low | at most 40 mV | 22.8 mV | extracted | ff | met |
+| ripple_vbat_high | at most 40 mV | 25.1 mV | extracted | ff | met |
+| ripple_change | at most 15 mV | 3.28 mV | extracted | ss | met |
+| efficiency | at least 50% | 62.9% | extracted | ff | met |
+| efficiency_stretch | at least 65% | 65.1% | extracted | tt | printed met, not counted (stretch) |
+| loop_stability | at most 4 codes | 4 codes | extracted | ss, 0.72 V, 50 uA | met |
 | firing_fraction_slow | at most 0.83 | 0.6875 | extracted | ss | met |
-| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.1503 V | extracted | tt | met (stretch, printed) |
-| top_plate_peak, well_peak | at most 1.6 V | 1.339 V | extracted | ss | met |
-| device_limits_startup | 0 points above 1.6 V at the accepted time points | 0 (highest pair 1.534 V) | extracted | every corner (ff) | met |
-| device_limits_vbatstep | 0 points above 1.6 V at the accepted time points | 0 (highest pair 1.543 V) | extracted | every corner (ff) | met |
-| loadstep_droop | at least 1.00 V | 1.164 V | extracted | ss | met |
+| lowvbat_stretch (0.66 V) | 1.15 to 1.25 V | 1.1523 V | extracted | tt | met (stretch, printed) |
+| top_plate_peak, well_peak | at most 1.6 V | 1.341 V | extracted | ss | met |
+| device_limits_startup | 0 points above 1.6 V at the accepted time points | 0 (highest pair 1.537 V) | extracted | every corner (ff) | met |
+| device_limits_vbatstep | 0 points above 1.6 V at the accepted time points | 0 (highest pair 1.544 V) | extracted | every corner (ff) | met |
+| loadstep_droop | at least 1.00 V | 1.172 V | extracted | ss | met |
 | loadstep_recovery | at most 3 us | 0 us (VO stays in the window) | extracted | every corner | met |
-| noload_power | at most 100 uW | 63.4 uW | extracted | tt | met |
-| model_agreement | at most 3 pp | 1.72 pp | model against extracted | ss | met |
-| model_vo_mean (4 points) | 1.15 to 1.25 V | 1.1988 to 1.2063 V | model | ss, ff | met |
-| model_code_span (4 points) | at most 4 codes | 2 codes | model | tt, 0.72 V, 200 uA | met |
+| noload_power | at most 100 uW | 54.5 uW | extracted | tt | met |
+| model_agreement | at most 3 pp | 1.66 pp | model against extracted | tt | met |
+| model_vo_mean (4 points) | 1.15 to 1.25 V | 1.1989 to 1.2064 V | model | ss, ff | met |
+| model_code_span (4 points) | at most 4 codes | 2 codes | model | ss and tt, 0.72 V | met |
+| model_vbatfall_droop, model_vbatfall_recovery | at least 1.00 V, at most 3 us | 1.133 V, 1.555 us | model | ss | met |
+| model_vbatfall_droop_offset, model_vbatfall_recovery_offset (offset 9 mV lower) | at least 1.00 V, at most 3 us | 1.119 V (ff), 1.605 us (ss, ff) | model | ff, ss | met |
 | ctrl_bench | 0 failures | 0 | model and RTL (Icarus) | | met |
-| ctrl_reset | 0 unknown outputs | 0 | RTL (Icarus) | | met |
+| ctrl_reset | 0 unknown outputs, strobes back within three slots of an upset | 0 | RTL (Icarus) | | met |
 | ctrl_route | 0 violations | 0 | routed (stock OpenROAD flow) | | met |
-| ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 7.783, 0.421 ns | routed, slow Liberty, 5% derate | | met |
-| ctrl_setup_fast, ctrl_hold_fast | at least 0 ns | 8.792, 0.120 ns | routed, fast Liberty, 5% derate | | met |
-| strobe_gate_slow, strobe_gate_fast | at least 0 ns | 0.651, 0.210 ns | routed, 5% derate | | met |
-| ctrl_power | at most 20 uW | 19.36 uW | routed, typical Liberty at 1.2 V | | met |
-| logic_path_slot (ctrl_path) | at least 0 ns | 39.79 ns | kit cells as transistors | ss, 0.72 V | met |
+| ctrl_setup_slow, ctrl_hold_slow | at least 0 ns | 7.441, 0.368 ns | routed, slow Liberty, 5% derate | | met |
+| ctrl_setup_fast, ctrl_hold_fast | at least 0 ns | 8.642, 0.098 ns | routed, fast Liberty, 5% derate | | met |
+| strobe_gate_slow, strobe_gate_fast | at least 0 ns | 0.644, 0.209 ns | routed, 5% derate | | met |
+| ctrl_power | at most 20 uW | 19.73 uW | routed, typical Liberty at 1.2 V | | met |
+| logic_path_slot (ctrl_path) | at least 0 ns | 39.55 ns | kit cells as transistors | ss, 0.72 V | met |
+| driver_gap_interlock | at least 0 ns | 0.084 ns | pump cell extracted, driver schematic | ff | met |
 | comparator_offset_sigma (30 samples at tt) | at most 3 mV | 2.55 mV | schematic | tt | met |
 
-On the VBAT ramp the code's span is 0 in both windows at every corner, and at ff the code reads 0 at
-6.5 us, 14 at 8 us, 30 at 9.5 us and 31 from 10 us (vbatstep bench, run of commit 7a1b3e0).
+In the same run both windows of the VBAT ramp held a code span of 0 at every corner, and in the load
+step the code held within 2 codes over the microsecond before the step (16 to 17 at ss, 31 at tt and
+ff).
 
 The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest figure, from
 the run that it names, the clean-clone CI run of commit 31f3299, and the model sweep of commit e80a4ce.
-Both come before the firing-level search, the comparator's cascodes and the device-limit check at the
-accepted time points, and `make datasheet` has not been run again since, so where the datasheet and
-the table above differ, the table holds the figures of the present design.
+Both come before the firing-level search and its faster pace, the comparator's cascodes, the driver cut
+and the device-limit check at the accepted time points, and `make datasheet` has not been run again
+since, so where the datasheet and the table above differ, the table holds the figures of the present
+design.
 
 ### No-load input power
 
@@ -145,28 +153,43 @@ with the firing-level search and the 74.4 kohm stand-in.
 
 ## CI cost
 
-The closing clean-clone run of `.ci/run` (commit 766ae4c, empty HOME, 8 cores) took 88 minutes of
-wall time (5269 s) and 654 CPU minutes, of which the spec check of signoff/cahrex.toml took 82 minutes
-(4908 s). The locked rows and the agreement bench simulate 272 us of whole-pump transient
-(28 steady runs of 6 us, three VBAT ramps of 12 us, three start-up and three load-step runs of 7 us, one no-load run of 8 us and three agreement runs of 6 us), so the run spends 144 CPU seconds for each simulated microsecond, counting every
-other bench in the same CPU time. The earlier clean-clone runs took 80 minutes and 574 CPU minutes
-(commit d970dba), 101 minutes (commit 31f3299) and 97 minutes and 724 CPU minutes (commit ea9f7f1,
-the same circuits as this run without the kept vectors of the device-limit check). The last two
-differ by 10% of CPU for the same circuits, well inside the spread that one commit showed a few hours
-apart on this machine (574 against 823 CPU minutes, every deck 1.6 to 2 times slower), so the two runs
-do not measure what the saved vectors cost. This run used 14% more CPU than the one of commit d970dba; the cause has
-not been measured, and the comparator's cascodes and the firing-level search change the time points.
+The closing clean-clone run of `.ci/run` (commit c52b3f1, empty HOME, 8 cores, started at 07:13 on
+2026-12-25 with nothing else on the cores) took 57 minutes of wall time (3410 s) and 423 CPU minutes
+(25,359 s, user and system), of which the spec check of signoff/cahrex.toml took 52 minutes (3149 s).
+Because the machine's speed moves by 2 to 3 times from hour to hour, the cost is given in decks: the
+steady deck of commit a7c1231 at tt, 0.78 V, 200 uA, run alone from a clean clone of that commit in
+the same hour (started at 07:02), took 658 CPU seconds.
 
-CI aims at 300 CPU minutes, so that a machine of half the speed still ends within the 120 minutes that
-a run may take. It stays above that aim. Almost all of the time is device evaluation in the whole-pump
-transients (85 to 88% of a steady run's CPU, the linear solver 7 to 9%). Three attempts to cut the time
-points of a steady run without moving a figure were made (design notes, Solver tolerance with the
-controller's XSPICE devices): xtrtol 3 with KLU saved a quarter of the CPU but stopped three tt runs
-of a clean-clone run with "timestep too small" and moved the no-load power by 7 uW, so it was taken
-out; bridge edges of 1 ns gave no fewer points; and a run without the device-limit check took the
-same CPU. No window was shortened. The VBAT ramp runs 1 us longer than before, so that its 0.86 V window
-measures a settled code (about 5 CPU minutes). The floor is therefore the locked rows' whole-pump
-transient at about 160 CPU seconds per microsecond.
+| Run | CPU minutes | Decks |
+|---|---|---|
+| clean-clone CI of commit 766ae4c (2026-12-24) | 654 | about 55 (deck about 12 CPU minutes in that hour) |
+| clean-clone CI of commit c52b3f1 (this run) | 423 | 38.5 (deck 11.0 CPU minutes, same hour) |
+| aim | | 19 |
+
+The run simulates 229 us of whole-pump transient (28 steady runs of 4.6 us, three agreement runs of
+the same deck, three VBAT ramps of 12 us, three start-up and three load-step runs of 7 us and one
+no-load run of 8 us), at 111 CPU seconds for each simulated microsecond, counting every other bench in
+the same CPU time. In an hour 3.3 times slower than this one the same run would take about 187
+minutes, past the 120 that CI allows, so the aim of 19 decks (about 100 minutes at 3.3 times) is
+missed and ci-time stays in signoff/pending.
+
+Three levers were taken (design notes, Simulation cost, and Pump cell and drivers). The steady bench
+starts with VO at 1.2 V and, with the search's faster pace toward more gain, measures from 3.0 instead
+of 4.4 us, which cost 0.80 of its parent deck in a side-by-side run. The load step starts the same way.
+The pump driver lost 8 of its 102 transistors, which cost 0.91 of the parent on a short deck. Four
+levers were tried and not taken: the VBAT ramp's windows 1 us earlier (its 0.72 V window was not shown
+settled at ss), a clock source without breakpoints (1.06 of the parent), gear integration (1.27), and
+xtrtol 2 (0.84 of the parent), which waits for the cause of the "timestep too small" stops that xtrtol 3
+gave in an earlier clean-clone run. signoff repeats three of the 31 runs of the steady deck under two
+names (function_low at the corner's own VBAT against vo_mean, and the agreement run at tt), which the
+project cannot merge.
+
+The floor is the locked rows' windows. Without any settling they take 99.8 us of whole-pump transient,
+about 20 decks at the present cost for each simulated microsecond, and settling from reset takes at
+least 31 slots. Within the present verification plan the aim can only be reached with fewer time points
+for each microsecond of the pump. A whole-pump slot holds about 464 accepted points, 87% of them in the
+6 ns after the clock's rise and the 5 ns after its fall, where the drivers, the comparator and the
+bridges switch, and device evaluation takes 86% of the CPU.
 
 ## Use
 
