@@ -1367,7 +1367,7 @@ Cost of the whole-pump benches
   agreement  3    as steady            as steady             the steady deck at 0.78 V, 200 uA
   vbatstep   3    12 us, unchanged     12 us, unchanged      1057 (ff) and 1233 (ss) at 11 us
   startup    3    7 us, unchanged      7 us, unchanged       not run
-  loadstep   3    7 us, unchanged      7 us, unchanged       not run
+  loadstep   3    7 us, unchanged      7 us, from VO at 1.2 V not run
   noload     1    8 us, unchanged      8 us, unchanged       not run
   ========== ==== ==================== ===================== ==================================
 
@@ -1388,6 +1388,15 @@ Cost of the whole-pump benches
   bench's start from 1.2 V with the search's faster pace (0.80 of the steady deck, this section). The
   cause of the three timestep stops and of the no-load shift with xtrtol 3 has not been looked for
   again, so the sign-off runs keep reltol 2e-4 alone.
+
+Load step before a settled code
+  With the faster search and VO started at VBAT, the model's 50 uA state at ss, 0.72 V settled only at
+  3.455 us (entry Settling from reset on the model), against the load step at 3.5 us, so the step could
+  have met a code still climbing back from its dive. The load-step bench now starts like the steady
+  bench, from a cell source at 1.2 V that falls to the corner's VBAT at 60 to 70 ns, and prints the
+  code's span over the microsecond before the step. In the clean-clone CI run of commit c52b3f1 that
+  span is 2 codes at ss (16 to 17) and 0 at tt and ff (31), and the least VO after the step is 1.172 V at
+  ss, with VO never leaving the window (pump cell extracted, other blocks schematic).
 
 Clock source, integration method and xtrtol 2
   155 of the 157 large step cuts sit at the clock source's breakpoints, so the pulse source was replaced
