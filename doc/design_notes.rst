@@ -1367,7 +1367,7 @@ Cost of the whole-pump benches
   agreement  3    as steady            as steady             the steady deck at 0.78 V, 200 uA
   vbatstep   3    12 us, unchanged     12 us, unchanged      1057 (ff) and 1233 (ss) at 11 us
   startup    3    7 us, unchanged      7 us, unchanged       not run
-  loadstep   3    7 us, unchanged      7 us, from VO at 1.2 V not run
+  loadstep   3    7 us, unchanged      7 us, VO from 1.2 V   not run
   noload     1    8 us, unchanged      8 us, unchanged       not run
   ========== ==== ==================== ===================== ==================================
 
